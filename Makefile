@@ -1,0 +1,48 @@
+# Flindra: one Makefile for set-up, sign-off steps, grading and tests.
+#   make grade                 grade the lab-1 reference solution
+#   make grade LAB=lab1 SUBMISSION=path/to/script.py
+#   make test                  the test suite
+#   make drc|lvs|pex|sim CELL=fl_schm_inv_x1
+
+PYTHON_BOOT ?= python3.11
+VENV        := .venv
+PY          := $(VENV)/bin/python
+LAB         ?= lab1
+SUBMISSION  ?=
+CELL        ?= fl_schm_inv_x1
+RUN         ?= runs/$(CELL)
+export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS := 1
+
+.PHONY: venv grade test drc lvs pex sim column clean
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip==23.2.1
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+grade: venv
+	$(PY) -m flindra grade $(LAB) $(SUBMISSION)
+
+test: venv
+	$(PY) -m pytest -q tests
+
+column: venv
+	$(PY) -m flindra column $(CELL) $(RUN)/column
+
+drc: venv
+	$(PY) -m flindra drc $(CELL) $(RUN)/drc
+
+lvs: venv
+	$(PY) -m flindra lvs $(CELL) $(RUN)/lvs
+
+pex: venv
+	$(PY) -m flindra pex $(CELL) $(RUN)/pex
+
+sim: venv
+	$(PY) -m flindra sim $(CELL) $(RUN)/sim
+
+clean:
+	rm -rf runs

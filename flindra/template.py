@@ -1,0 +1,142 @@
+"""Template fit: does a slice's GDS obey the template of spec.yaml (docs/template.md)?
+
+Each item is checked on the slice as drawn (R0), in integer database units. The result is a list
+of (item, ok, reason); a GDS that cannot be read is a CheckError.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from flindra.config import CheckError, spec
+
+# Layers by the kit's names (sg13g2 layer map): (layer, datatype).
+METAL1, METAL1_TEXT = (8, 0), (8, 25)
+METAL2 = (10, 0)
+NWELL, PSD = (31, 0), (14, 0)
+BODY_PINS = ("VPB", "VNB")
+
+
+def um(v: float, dbu: float) -> int:
+    n = round(v / dbu)
+    if abs(n * dbu - v) > 1e-9:
+        raise CheckError(f"template value {v} um is not on the {dbu} um database grid")
+    return n
+
+
+def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"slice GDS missing: {gds}")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as exc:
+        raise CheckError(f"slice GDS unreadable: {exc}") from exc
+    t = spec()["template"]
+    grid = spec()["kit"]["grid_um"]
+    items: list[tuple[str, bool, str]] = []
+
+    def add(item: str, ok: bool, reason: str) -> None:
+        items.append((item, bool(ok), reason))
+
+    tops = [c.name for c in layout.top_cells()]
+    add("top cell", tops == [cell], f"top cells {tops}, want [{cell}]")
+    if cell not in tops:
+        return items
+    top = layout.cell(cell)
+    dbu = layout.dbu
+    add("database unit", abs(dbu - spec()["kit"]["dbu_um"]) < 1e-12, f"dbu {dbu} um")
+    if abs(dbu - spec()["kit"]["dbu_um"]) > 1e-12:
+        return items
+
+    w, h = um(t["slice_width"], dbu), um(t["slice_height"], dbu)
+    half_rail = um(t["rail_width"] / 2, dbu)
+    step = um(grid, dbu)
+    pitch = um(t["x_grid"], dbu)
+
+    def region(ld) -> db.Region:
+        li = layout.find_layer(*ld)
+        if li is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(li)).merged()
+
+    # grid: every vertex of every shape on the 5 nm grid
+    off = 0
+    for li in layout.layer_indexes():
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            shape = it.shape()
+            if shape.is_text():
+                p = shape.text_pos.transformed(it.trans())
+                pts = [p]
+            else:
+                poly = shape.polygon.transformed(it.trans()) if shape.polygon else None
+                pts = list(poly.each_point_hull()) if poly else []
+            off += sum(1 for p in pts if p.x % step or p.y % step)
+            it.next()
+    add("grid", off == 0, f"{off} vertices off the {grid} um grid")
+
+    add("slice width", w % pitch == 0 and w > 0, f"{t['slice_width']} um on the {t['x_grid']} um grid")
+
+    # extent: nothing outside x in [0, w], y in [-rail/2, h + rail/2]
+    frame = db.Region(db.Box(0, -half_rail, w, h + half_rail))
+    outside = 0
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        if (info.layer, info.datatype) == METAL1_TEXT:
+            continue
+        outside += (db.Region(top.begin_shapes_rec(li)) - frame).count()
+    add("extent", outside == 0, f"{outside} shapes reach outside the slice frame")
+
+    m1 = region(METAL1)
+    rails = {"bottom": db.Box(0, -half_rail, w, half_rail), "top": db.Box(0, h - half_rail, w, h + half_rail)}
+    inside = db.Region(db.Box(0, 0, w, h))
+    outer_rails = (db.Region(rails["bottom"]) + db.Region(rails["top"])) - inside
+    # beyond the slice edges Metal1 is the two half-rails and nothing else
+    outer_ok = ((m1 - inside) ^ outer_rails).is_empty()
+    for side, box in rails.items():
+        net = t["rails"][side]
+        ok = (db.Region(box) - m1).is_empty() and outer_ok
+        add(f"{net} rail", ok, f"Metal1 {t['rail_width']} um rail centred on the {side} edge"
+            + ("" if ok else ": missing, cut or other Metal1 beyond the edge"))
+
+    nwell = region(NWELL)
+    want_nw = db.Region(db.Box(0, um(t["nwell_bottom"], dbu), w, h))
+    add("NWell edge", (nwell ^ want_nw).is_empty(), f"NWell must be exactly x 0..{t['slice_width']}, y {t['nwell_bottom']}..{t['slice_height']}")
+
+    psd = region(PSD)
+    want_psd = db.Region(db.Box(0, um(t["psd_bottom"], dbu), w, um(t["psd_top"], dbu)))
+    add("pSD edge", (psd ^ want_psd).is_empty(), f"pSD must be exactly x 0..{t['slice_width']}, y {t['psd_bottom']}..{t['psd_top']}")
+
+    m2 = region(METAL2)
+    pw = um(t["passthrough"]["width"], dbu)
+    track_boxes = db.Region()
+    for name, x in t["passthrough"]["tracks"].items():
+        xc = um(x, dbu)
+        box = db.Box(xc - pw // 2, 0, xc + pw // 2, h)
+        track_boxes.insert(box)
+        touching = m2.interacting(db.Region(box))
+        ok = (touching ^ db.Region(box)).is_empty()
+        add(f"{name} pass-through", ok, f"Metal2 {t['passthrough']['width']} um wide at x {x}, y 0..{t['slice_height']}" + ("" if ok else ": missing, moved or joined"))
+    stray = (m2 - track_boxes).interacting(db.Region(db.Box(0, -1, w, 0)) + db.Region(db.Box(0, h, w, h + 1)))
+    add("Metal2 edges", stray.is_empty(), f"{stray.count()} other Metal2 shapes reach a slice edge")
+
+    # pins: a Metal1 text label per signal and supply pin, standing on Metal1
+    labels: dict[str, list[db.Point]] = {}
+    li = layout.find_layer(*METAL1_TEXT)
+    if li is not None:
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            if it.shape().is_text():
+                txt = it.shape().text.transformed(it.trans())
+                labels.setdefault(txt.string, []).append(db.Point(txt.x, txt.y))
+            it.next()
+    for pin in spec()["cells"][cell]["pins"]:
+        if pin in BODY_PINS:
+            continue
+        pts = labels.get(pin, [])
+        on_metal = [p for p in pts if not (m1 & db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty()]
+        add(f"pin {pin}", len(on_metal) >= 1, f"Metal1 label {pin} on Metal1 ({len(pts)} labels, {len(on_metal)} on metal)")
+    return items

@@ -1,0 +1,46 @@
+# UNMET
+
+The one list of figures not yet met and of every row, cell, view, lab and fault of the brief not
+yet built, each with its reason. CI prints it. It is empty only when all are met and built; no
+release is cut while it holds a row.
+
+## Cells not yet drawn
+| item | reason |
+|---|---|
+| fl_inv_x1 | not drawn: the central cells (Schmitt inverter, tspc_div2, div23, tap) pass every check first |
+| fl_tie | not drawn: same order of work |
+| fl_fill | not drawn: same order of work |
+| fl_buf_x2 | not drawn: same order of work |
+| fl_schm_nand2_x1, with its per-active-input sweeps | not drawn: same order of work |
+| fl_tspc_div2_x1, set beside sg13g2_dfrbp_1 | not drawn: a central cell, next issue |
+| fl_div23_x1, with its pin-swap fault | not drawn: a central cell, next issue |
+| fl_clkin capstone column (LEF block) | not built: needs the cells above |
+| latch-type (non-inverting) Schmitt buffer | not drawn |
+| NOR2 Schmitt | not drawn |
+
+## Sign-off not yet run
+| item | reason |
+|---|---|
+| full DRC with density on the fl_clkin capstone | the capstone does not exist; cell-level DRC runs with `--no_density` (a lone cell or small column fails density by nature) |
+| routed-block test (cells placed and routed in a real block) | not built: needs LEF and Liberty views |
+
+## Views not yet made (for every cell, fl_tap and fl_schm_inv_x1 included)
+| item | reason |
+|---|---|
+| LEF (cell views; the SITE statement is in docs/template.md only) | not written |
+| Verilog with specify | not written |
+| Liberty from our own ngspice runs | not characterised |
+| one-page datasheet | not written |
+| area, delay and power set beside the kit's own cells (sg13g2_inv_1, sg13g2_dfrbp_1) | no delay/power characterisation yet |
+
+## Labs not yet built
+| item | reason |
+|---|---|
+| lab 1 task sheet (jinja2) | the grader exists; the sheet is not written |
+| labs 2 to 6 (task sheet, reference cell, grader each) | not built |
+| Vt/k fit lab | not built |
+
+## Corners not yet run
+| item | reason |
+|---|---|
+| ff, sf, fs MOS corners | only tt and ss are in spec.yaml for lab 1 |
