@@ -26,11 +26,13 @@ def _cell_steps(step: str, cell: str, run_dir: Path) -> int:
             print(f"LVS {cell}: {res.summary()}; {why}  log {res.log}")
             return 0 if res.match and ok else 1
         return 0
-    netlist = pex.extract(gds, cell, run_dir / "pex")
-    print(f"PEX {cell}: {netlist}")
+    netlists = {}
+    for c, values in spec()["corners"].items():
+        netlists[c] = pex.extract(gds, cell, run_dir / "pex" / c, rc=values["rc"])
+        print(f"PEX {cell} {c} (RC {values['rc']}): {netlists[c]}")
     if step == "pex":
         return 0
-    results = {c: sim.measure(netlist, cell, c, "ramp", run_dir / "sim" / c) for c in spec()["corners"]}
+    results = {c: sim.measure(netlists[c], cell, c, "ramp", run_dir / "sim" / c) for c in netlists}
     for c, r in results.items():
         print(f"SIM {cell} {c}: VTH {r['vth']:.4f} V  VTL {r['vtl']:.4f} V  VH {r['vh']:.4f} V")
     return 0

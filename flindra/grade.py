@@ -9,6 +9,7 @@ when every check ran, whatever the marks.
 """
 from __future__ import annotations
 
+import os
 import shutil
 import subprocess
 import sys
@@ -17,7 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from flindra import cdl, column, drc, lvs, pex, sim, template
-from flindra.config import RUNS, CheckError, cell_dir, spec
+from flindra.config import REPO, RUNS, CheckError, cell_dir, spec
 
 # Script contract (README "Writing a lab script"): run as `python SCRIPT --out FILE.gds` in its
 # own run folder; writes one GDS whose single top cell is the lab's cell.
@@ -51,10 +52,12 @@ def build_cell(script: Path, cell: str, run_dir: Path) -> Path:
     out = run_dir / f"{cell}.gds"
     if out.exists():
         out.unlink()
+    env = dict(os.environ)
+    env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(REPO), env.get("PYTHONPATH")]))
     try:
         proc = subprocess.run(
             [sys.executable, str(script), "--out", str(out)],
-            cwd=run_dir, capture_output=True, text=True, timeout=SCRIPT_TIMEOUT_S,
+            cwd=run_dir, capture_output=True, text=True, timeout=SCRIPT_TIMEOUT_S, env=env,
         )
     except subprocess.TimeoutExpired as exc:
         raise CheckError(f"{script.name} ran over {SCRIPT_TIMEOUT_S} s") from exc
@@ -81,9 +84,9 @@ def _check_lvs(col: column.Column, cell: str, run_dir: Path, marks: int) -> Chec
 
 def _check_behaviour(cell_gds: Path, lab: dict, run_dir: Path, marks: int) -> CheckLine:
     cell = lab["cell"]
-    netlist = pex.extract(cell_gds, cell, run_dir / "pex")
     results = {}
-    for corner in spec()["corners"]:
+    for corner, c in spec()["corners"].items():
+        netlist = pex.extract(cell_gds, cell, run_dir / "pex" / corner, rc=c["rc"])
         ramp = sim.measure(netlist, cell, corner, "ramp", run_dir / "sim" / f"{corner}_ramp")
         dc = sim.measure(netlist, cell, corner, "dc", run_dir / "sim" / f"{corner}_dc")
         sim.check_agreement(ramp, dc, lab["bench"]["agree_v"], corner)

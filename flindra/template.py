@@ -69,8 +69,8 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
         while not it.at_end():
             shape = it.shape()
             if shape.is_text():
-                p = shape.text_pos.transformed(it.trans())
-                pts = [p]
+                txt = shape.text.transformed(it.trans())
+                pts = [db.Point(txt.x, txt.y)]
             else:
                 poly = shape.polygon.transformed(it.trans()) if shape.polygon else None
                 pts = list(poly.each_point_hull()) if poly else []

@@ -53,5 +53,10 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_grid_matches_deck():
-    """spec.yaml's grid is the deck's JSON grid and the offgrid deck's 5 nm."""
-    assert spec()["kit"]["grid_um"] == deck_values()["grid"] == 0.005
+    """spec.yaml's grid is the deck's JSON grid and the grid its offgrid check uses."""
+    import re
+    from flindra.config import kit_klayout_tech
+    offgrid = (kit_klayout_tech() / "drc" / "rule_decks" / "geometry" / "3_1_offgrid.drc").read_text()
+    nm = re.findall(r"^\s*GRID\s*=\s*(\d+)\.nm", offgrid, re.M)
+    assert len(nm) == 1
+    assert spec()["kit"]["grid_um"] == deck_values()["grid"] == int(nm[0]) / 1000

@@ -1,0 +1,444 @@
+"""Columns of slices: the GDS, the flat copy for LVS and the matching column CDL.
+
+A column stacks slices bottom-up at the slice height, each R0 or MX (mirrored about its own
+horizontal centre line), and orientations must alternate so that neighbours share a rail
+(docs/template.md): R0 has VSS at the bottom and VDD at the top, MX the other way round.
+Every NWell island (the slices sharing a VDD rail) must hold a tap slice. Beside the slices the
+column has two Metal1 power spines that join its VSS rails (left) and its VDD rails (right):
+without them each rail would be a net of its own.
+
+The flat copy for LVS is the column flattened with the slices' own text labels replaced by
+column-level labels: VDD and VSS on every rail, the pass-through names on Metal2 text, and each
+slice's signal pins renamed NAME_i (i = the slice's position, 0 at the bottom) at the
+transformed position of the slice's own label. Device-recognition labels of the kit (TEXT layer,
+e.g. "well" and "sub!" of a tap slice) stay.
+
+The column CDL includes each cell's hand CDL and instances it once per slice. Supplies VDD/VSS
+and the pass-throughs are the column's ports with the signal pins; each NWell island's body
+net (VPB) and the substrate (VNB) are internal nets.
+
+CLI:
+    python -m flindra.column --cells fl_tap:R0,fl_schm_inv_x1:MX,fl_schm_inv_x1:R0,fl_tap:MX \
+        --out DIR [--top NAME]
+builds each cell with its generator (cells/<cell>/<cell>.py) into DIR/cells and writes
+DIR/NAME.gds, DIR/NAME_flat.gds and DIR/NAME.cdl; it exits 1 if a pass-through is not one
+continuous track (which the kit's LVS cannot see), 2 on an error.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib.util
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from flindra import config
+from flindra import layout as L
+from flindra.config import CheckError
+
+ORIENTATIONS = ("R0", "MX")
+SUPPLIES = ("VDD", "VSS")
+BODIES = {"VPB": "nwell", "VNB": "substrate"}
+SUBSTRATE_NET = "VNB_sub"
+
+
+@dataclass
+class Entry:
+    gds: Path
+    orient: str
+    cell: str = ""                       # the slice's top cell (read from the GDS)
+    labels: list[tuple[str, db.Point]] = field(default_factory=list)  # Metal1/Metal2 text
+    ties_nwell: bool = False             # has the kit's NWell-tie label ("well", TEXT layer)
+
+
+@dataclass
+class Column:
+    top: str
+    entries: list[Entry]
+    layout: db.Layout
+    h: int
+    w: int
+    gds: Path | None = None              # set by write()
+    flat_gds: Path | None = None
+    cdl: Path | None = None
+
+    @property
+    def topcell(self) -> str:
+        return self.top
+
+    @property
+    def describe(self) -> str:
+        return ", ".join(f"{e.cell}:{e.orient}" for e in self.entries)
+
+    # -- which rail is where --------------------------------------------------------------------
+    def rails(self) -> list[tuple[int, str]]:
+        """(y, net) of every rail of the column, bottom-up."""
+        t = L.template()["rails"]
+        out = []
+        for i, e in enumerate(self.entries):
+            bottom = t["bottom"] if e.orient == "R0" else t["top"]
+            top = t["top"] if e.orient == "R0" else t["bottom"]
+            if i == 0:
+                out.append((0, bottom))
+            out.append(((i + 1) * self.h, top))
+        return out
+
+    def nwell_islands(self) -> list[int]:
+        """Island index of each slice: NWells merge only across a shared VDD rail.
+
+        The NWell is at the VDD side of a slice; slice i joins the island of slice i-1 when its
+        bottom rail is VDD (MX), i.e. when the two share that rail.
+        """
+        islands: list[int] = []
+        for i, e in enumerate(self.entries):
+            joins = i > 0 and e.orient == "MX"
+            islands.append(islands[-1] if joins else (islands[-1] + 1 if islands else 0))
+        return islands
+
+
+def _slice_trans(i: int, orient: str, h: int) -> db.Trans:
+    if orient == "R0":
+        return db.Trans(0, i * h)
+    return db.Trans(db.Trans.M0, 0, (i + 1) * h)      # mirror about y=0, then up one slice
+
+
+def _read_slice(path: Path) -> tuple[db.Layout, db.Cell]:
+    if not Path(path).is_file():
+        raise CheckError(f"slice GDS missing: {path}")
+    ly = db.Layout()
+    ly.read(str(path))
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{path}: want one top cell, found {[c.name for c in tops]}")
+    if abs(ly.dbu - L.dbu_um()) > 1e-12:
+        raise CheckError(f"{path}: database unit {ly.dbu} um, want {L.dbu_um()}")
+    return ly, tops[0]
+
+
+NWELL_TIE_LABEL = "well"          # the kit LVS's ntap1 label (TEXT layer), see fl_tap.py
+
+
+def _ties_nwell(ly: db.Layout, cell: db.Cell) -> bool:
+    li = ly.find_layer(*L.layer("TEXT"))
+    if li is None:
+        return False
+    it = cell.begin_shapes_rec(li)
+    while not it.at_end():
+        if it.shape().is_text() and it.shape().text.string.lower() == NWELL_TIE_LABEL:
+            return True
+        it.next()
+    return False
+
+
+def _pin_labels(ly: db.Layout, cell: db.Cell) -> list[tuple[str, db.Point]]:
+    out = []
+    for lname in ("Metal1.text", "Metal2.text"):
+        li = ly.find_layer(*L.layer(lname))
+        if li is None:
+            continue
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            if it.shape().is_text():
+                t = it.shape().text.transformed(it.trans())
+                out.append((t.string, db.Point(t.x, t.y)))
+            it.next()
+    return out
+
+
+def build(cells: list[tuple[Path | str, str]], top: str = "fl_column", spines: bool = True,
+          require_taps: bool = True) -> Column:
+    """Stack (slice GDS, R0|MX) bottom-up into a new layout with top cell `top`.
+
+    spines: add the column-level power spines (power_spines) that make each supply one net.
+    require_taps: refuse a column with an NWell island that no tap slice ties.
+    """
+    if not cells:
+        raise CheckError("a column needs at least one slice")
+    h, w = L.tpl("slice_height"), L.tpl("slice_width")
+    entries = []
+    for gds, orient in cells:
+        if orient not in ORIENTATIONS:
+            raise CheckError(f"orientation {orient!r}: want one of {ORIENTATIONS}")
+        entries.append(Entry(Path(gds), orient))
+    for a, b in zip(entries, entries[1:]):
+        if a.orient == b.orient:
+            raise CheckError("orientations must alternate (R0, MX, R0, ...) so that "
+                             "neighbours share a rail")
+    col = db.Layout()
+    col.dbu = L.dbu_um()
+    top_cell = col.create_cell(top)
+    loaded: dict[Path, db.Cell] = {}
+    for i, e in enumerate(entries):
+        key = e.gds.resolve()
+        if key not in loaded:
+            ly, src = _read_slice(e.gds)
+            if col.cell(src.name) is not None:
+                raise CheckError(f"two different slice GDS files define cell {src.name}")
+            target = col.create_cell(src.name)
+            target.copy_tree(src)
+            loaded[key] = target
+            e.labels = _pin_labels(ly, src)
+            e.ties_nwell = _ties_nwell(ly, src)
+        else:
+            first = next(x for x in entries if x.gds.resolve() == key and x.cell)
+            e.labels, e.ties_nwell = first.labels, first.ties_nwell
+        e.cell = loaded[key].name
+        top_cell.insert(db.CellInstArray(loaded[key].cell_index(), _slice_trans(i, e.orient, h)))
+    column = Column(top, entries, col, h, w)
+    if require_taps:
+        bare = untapped_islands(column)
+        if bare:
+            raise CheckError(f"NWell island(s) {bare} hold no tap slice (tap policy, "
+                             "docs/template.md)")
+    if spines:
+        power_spines(column)
+    return column
+
+
+def untapped_islands(column: Column) -> list[int]:
+    """NWell islands of the column that no slice ties (no ntap1 label in any of its slices)."""
+    islands = column.nwell_islands()
+    tied = {islands[i] for i, e in enumerate(column.entries) if e.ties_nwell}
+    return sorted(set(islands) - tied)
+
+
+def passthrough_problems(column: Column) -> list[str]:
+    """Each pass-through must be one Metal2 piece along the whole column, touching no other.
+
+    LVS cannot see this: a pass-through carries no device in a column, so a moved, cut or
+    joined track leaves only floating nets, which the kit's LVS purges (docs/template.md).
+    """
+    ly = column.layout
+    li = ly.find_layer(*L.layer("Metal2"))
+    m2 = db.Region(ly.cell(column.top).begin_shapes_rec(li)).merged() if li is not None else db.Region()
+    pw = L.um(L.template()["passthrough"]["width"])
+    height = len(column.entries) * column.h
+    problems = []
+    for name, x in L.passthrough_tracks().items():
+        want = db.Region(db.Box(x - pw // 2, 0, x + pw // 2, height))
+        pieces = m2.interacting(want)
+        if pieces.count() != 1 or not (pieces ^ want).is_empty():
+            problems.append(f"{name}: Metal2 at x {x * L.dbu_um():.2f} um is not one track "
+                            f"over y 0..{height * L.dbu_um():.2f} um ({pieces.count()} pieces)")
+    return problems
+
+
+def power_spines(column: Column) -> None:
+    """Column-level Metal1 spines that join the column's rails of each supply.
+
+    The slices' rails of one net are separate stripes (VDD and VSS alternate up the column),
+    so without a connection each rail is a net of its own. A spine runs beside the column,
+    the bottom-rail net of R0 (VSS) on the left, the top-rail net (VDD) on the right, as wide
+    as a rail and M1.e (the wide-metal space) clear of the slice edge, with a stub to each of
+    its rails; the other net's rail ends face it across that space.
+    """
+    t = L.template()["rails"]
+    half = L.on_grid(L.tpl("rail_width") // 2, "half rail")
+    wid, gap = L.tpl("rail_width"), L.rule("M1_e")
+    sides = {t["bottom"]: (-gap - wid, -gap, 0), t["top"]: (column.w + gap, column.w + gap + wid, column.w)}
+    li = column.layout.layer(*L.layer("Metal1"))
+    shapes = column.layout.cell(column.top).shapes(li)
+    for net, (x0, x1, edge) in sides.items():
+        ys = [y for y, n in column.rails() if n == net]
+        if not ys:
+            continue
+        shapes.insert(db.Box(x0, min(ys) - half, x1, max(ys) + half))
+        for y in ys:
+            shapes.insert(db.Box(min(x0, edge), y - half, max(x1, edge), y + half))
+
+
+def signal_pins(cell: str, labels: list[str]) -> list[str]:
+    """A cell's signal pins: spec.yaml's pin list less supplies and bodies (else its labels)."""
+    cells = config.spec().get("cells", {})
+    if cell in cells:
+        pins = cells[cell]["pins"]
+    else:
+        pins = list(dict.fromkeys(labels))
+    return [p for p in pins if p not in SUPPLIES and p not in BODIES]
+
+
+def flat_for_lvs(column: Column) -> db.Layout:
+    """A flattened copy of the column with column-level labels only (see the module doc)."""
+    ly = db.Layout()
+    ly.assign(column.layout)
+    top = ly.cell(column.top)
+    top.flatten(-1, True)
+    keep = ly.find_layer(*L.layer("TEXT"))
+    for li in ly.layer_indexes():
+        if li == keep:
+            continue
+        shapes = top.shapes(li)
+        texts = [s for s in shapes.each() if s.is_text()]
+        for s in texts:
+            shapes.erase(s)
+    m1t = ly.layer(*L.layer("Metal1.text"))
+    m2t = ly.layer(*L.layer("Metal2.text"))
+
+    def put(li: int, text: str, x: int, y: int) -> None:
+        top.shapes(li).insert(db.Text(text, db.Trans(x, y)))
+
+    mid = L.grid_floor(column.w // 2)
+    for y, net in column.rails():
+        put(m1t, net, mid, y)
+    for name, x in L.passthrough_tracks().items():
+        put(m2t, name, x, L.grid_floor(column.h // 2))
+    for i, e in enumerate(column.entries):
+        trans = _slice_trans(i, e.orient, column.h)
+        sig = set(signal_pins(e.cell, [t for t, _ in e.labels]))
+        for text, p in e.labels:
+            if text in sig:
+                q = trans * p
+                put(m1t, f"{text}_{i}", q.x, q.y)
+    return ly
+
+
+def _cell_cdl(cell: str) -> Path:
+    path = config.cell_dir(cell) / f"{cell}.cdl"
+    if not path.is_file():
+        raise CheckError(f"hand CDL missing for {cell}: {path}")
+    return path
+
+
+def _subckt_pins(cdl: str, cell: str) -> list[str]:
+    lines, cont = [], None
+    for raw in cdl.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and cont is not None:
+            cont.extend(line[1:].split())
+            continue
+        if cont is not None:
+            break
+        parts = line.split()
+        if len(parts) >= 2 and parts[0].upper() == ".SUBCKT" and parts[1] == cell:
+            cont = parts[2:]
+    if cont is None:
+        raise CheckError(f"no .SUBCKT {cell} in its CDL")
+    return [p for p in cont if "=" not in p]
+
+
+def column_cdl(column: Column) -> str:
+    """The column CDL: the cells' hand CDL texts and a top subckt instancing them."""
+    texts, pins_of = [], {}
+    for cell in dict.fromkeys(e.cell for e in column.entries):
+        text = _cell_cdl(cell).read_text()
+        pins_of[cell] = _subckt_pins(text, cell)
+        spec_pins = config.spec().get("cells", {}).get(cell, {}).get("pins")
+        if spec_pins is not None and spec_pins != pins_of[cell]:
+            raise CheckError(f"{cell}: CDL pins {pins_of[cell]} differ from spec.yaml {spec_pins}")
+        texts.append(text.rstrip() + "\n")
+    islands = column.nwell_islands()
+    ports = list(SUPPLIES) + list(L.passthrough_tracks())
+    inst = []
+    for i, e in enumerate(column.entries):
+        sig = signal_pins(e.cell, [t for t, _ in e.labels])
+        nets = []
+        for p in pins_of[e.cell]:
+            if p in SUPPLIES:
+                nets.append(p)
+            elif p == "VPB":
+                nets.append(f"VPB_nw{islands[i]}")
+            elif p == "VNB":
+                nets.append(SUBSTRATE_NET)
+            else:
+                nets.append(f"{p}_{i}")
+                if p not in sig:
+                    raise CheckError(f"{e.cell}: pin {p} is neither supply, body nor signal")
+                ports.append(f"{p}_{i}")
+        inst.append(f"X{i} {' '.join(nets)} {e.cell}")
+    head = [
+        "* Flindra column, bottom-up: " + ", ".join(f"{e.cell}:{e.orient}" for e in column.entries),
+        "* Body nets: VPB_nw<k> = NWell island k, " + SUBSTRATE_NET + " = the substrate.",
+        "",
+    ]
+    top = [f".SUBCKT {column.top} {' '.join(ports)}", *inst, ".ENDS", ""]
+    return "\n".join(head) + "\n".join(texts) + "\n" + "\n".join(top)
+
+
+def write(column: Column, out_dir: Path | str) -> dict[str, Path]:
+    """Write NAME.gds, NAME_flat.gds (for LVS) and NAME.cdl into out_dir."""
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = {
+        "gds": out / f"{column.top}.gds",
+        "flat": out / f"{column.top}_flat.gds",
+        "cdl": out / f"{column.top}.cdl",
+    }
+    column.layout.write(str(paths["gds"]))
+    flat_for_lvs(column).write(str(paths["flat"]))
+    paths["cdl"].write_text(column_cdl(column))
+    column.gds, column.flat_gds, column.cdl = paths["gds"], paths["flat"], paths["cdl"]
+    return paths
+
+
+TAP_CELL = "fl_tap"
+
+
+def lab_column_cells(cell: str) -> list[tuple[str, str]]:
+    """The column a lab cell is checked in: the cell in both orientations, one tap slice in
+    each NWell island: fl_tap R0, cell MX, cell R0, fl_tap MX (bottom-up)."""
+    return [(TAP_CELL, "R0"), (cell, "MX"), (cell, "R0"), (TAP_CELL, "MX")]
+
+
+def build_lab_column(cell: str, cell_gds: Path | str, out_dir: Path | str,
+                     top: str | None = None) -> Column:
+    """Build and write the lab column around a (student's) slice GDS; the tap slice is drawn by
+    its own generator into out_dir/cells. Returns the written Column (gds, flat_gds, cdl)."""
+    out = Path(out_dir)
+    tap = generate_cell(TAP_CELL, out / "cells")
+    gds = {TAP_CELL: tap, cell: Path(cell_gds)}
+    col = build([(gds[c], o) for c, o in lab_column_cells(cell)], top=top or f"{cell}_column")
+    write(col, out)
+    return col
+
+
+def generate_cell(cell: str, out_dir: Path | str, script: Path | None = None) -> Path:
+    """Run a cell's generator (cells/<cell>/<cell>.py, its build()) and write its GDS."""
+    script = Path(script) if script else config.cell_dir(cell) / f"{cell}.py"
+    if not script.is_file():
+        raise CheckError(f"generator missing for {cell}: {script}")
+    spec_ = importlib.util.spec_from_file_location(f"flindra_cell_{cell}", script)
+    mod = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(mod)
+    return mod.build().write(Path(out_dir) / f"{cell}.gds")
+
+
+def parse_cells(text: str) -> list[tuple[str, str]]:
+    out = []
+    for item in text.split(","):
+        item = item.strip()
+        if not item:
+            continue
+        cell, _, orient = item.partition(":")
+        out.append((cell, orient or "R0"))
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m flindra.column", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--cells", required=True,
+                    help="bottom-up list CELL:ORIENT,... (ORIENT R0 or MX), e.g. fl_tap:R0,fl_schm_inv_x1:MX")
+    ap.add_argument("--out", required=True, help="output folder (use runs/... or /tmp)")
+    ap.add_argument("--top", default="fl_column", help="top cell / subckt name")
+    ap.add_argument("--allow-untapped", action="store_true",
+                    help="build even if an NWell island holds no tap slice (for experiments)")
+    args = ap.parse_args(argv)
+    out = Path(args.out)
+    items = parse_cells(args.cells)
+    gds = {cell: generate_cell(cell, out / "cells") for cell in dict.fromkeys(c for c, _ in items)}
+    column = build([(gds[c], o) for c, o in items], top=args.top,
+                   require_taps=not args.allow_untapped)
+    for kind, path in write(column, out).items():
+        print(f"{kind}: {path}")
+    problems = passthrough_problems(column)
+    for p in problems:
+        print(f"pass-through: {p}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    try:
+        raise SystemExit(main())
+    except CheckError as exc:
+        print(f"flindra.column: {exc}")
+        raise SystemExit(2)

@@ -1,0 +1,333 @@
+"""Small shared helpers for Flindra's klayout.db slice generators.
+
+Units: every generator works in integer database units (dbu, 0.001 um). A value in um enters
+through `um()`, which refuses anything off the kit's 5 nm manufacturing grid, so a slice can only
+be drawn on the grid. Rule values come from rules/sg13g2.yaml (`rule()`), template values from
+spec.yaml (`template()`); derived pitches and offsets are computed here or in the cell script
+from those, never typed in.
+
+Layers are looked up by the kit's own layer names ("Activ", "Metal1.text", "TEXT") in the kit's
+KLayout layer-properties file, so no layer number is written in a generator.
+
+What is here: the grid guard, layers, rectangles, contact rows, labels, and the slice frame
+(Metal1 VDD/VSS rails, NWell, pSD, the Metal2 pass-throughs, the placement boundary). A cell's
+own devices and wiring stay in its script, so a fault is a small diff of that script.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as db
+
+from flindra import config
+from flindra.config import CheckError
+
+
+# ----------------------------------------------------------------------------------------------
+# grid and units
+# ----------------------------------------------------------------------------------------------
+
+def dbu_um() -> float:
+    """The layout database unit in um (spec.yaml kit.dbu_um)."""
+    return float(config.spec()["kit"]["dbu_um"])
+
+
+def grid_dbu() -> int:
+    """The kit's manufacturing grid in dbu (spec.yaml kit.grid_um)."""
+    step = config.spec()["kit"]["grid_um"] / dbu_um()
+    if abs(step - round(step)) > 1e-9:
+        raise CheckError(f"grid {config.spec()['kit']['grid_um']} um is not a whole number of dbu")
+    return int(round(step))
+
+
+def um(value: float) -> int:
+    """um -> integer dbu; a hard error if the value is off the 5 nm grid."""
+    n = round(float(value) / dbu_um())
+    if abs(n * dbu_um() - float(value)) > 1e-9:
+        raise CheckError(f"{value} um is not a whole number of database units")
+    if n % grid_dbu():
+        raise CheckError(f"{value} um is off the {config.spec()['kit']['grid_um']} um grid")
+    return n
+
+
+def on_grid(n: int, what: str = "value") -> int:
+    """Check an integer dbu value derived in code; a hard error if it is off the grid."""
+    if not isinstance(n, int):
+        raise CheckError(f"{what}: {n!r} is not an integer number of dbu")
+    if n % grid_dbu():
+        raise CheckError(f"{what}: {n} dbu is off the {grid_dbu()} dbu grid")
+    return n
+
+
+def grid_floor(n: int) -> int:
+    """Round a derived dbu value down onto the grid (used where centring can give half steps)."""
+    g = grid_dbu()
+    return (n // g) * g
+
+
+def grid_ceil(n: float) -> int:
+    """Round a derived dbu value up onto the grid (e.g. a length an area rule asks for)."""
+    g = grid_dbu()
+    return int(math.ceil(n / g - 1e-9)) * g
+
+
+def rule(key: str) -> int:
+    """A rule-table value (rules/sg13g2.yaml) in dbu."""
+    return um(config.rule(key))
+
+
+def rule_area(key: str) -> float:
+    """A rule-table area (um2) in dbu2."""
+    return config.rule(key) / (dbu_um() ** 2)
+
+
+def template() -> dict:
+    return config.spec()["template"]
+
+
+def tpl(key: str) -> int:
+    """A template length (spec.yaml template.<key>) in dbu."""
+    return um(template()[key])
+
+
+# ----------------------------------------------------------------------------------------------
+# layers by the kit's names
+# ----------------------------------------------------------------------------------------------
+
+def kit_layer_file() -> Path:
+    path = config.kit_klayout_tech() / "sg13g2.lyp"
+    if not path.is_file():
+        raise CheckError(f"missing kit file: {path}")
+    return path
+
+
+@lru_cache(maxsize=None)
+def _kit_layers() -> dict[str, tuple[int, int]]:
+    """name.purpose -> (layer, datatype), read from the kit's layer-properties file."""
+    table: dict[str, tuple[int, int]] = {}
+    root = ET.parse(kit_layer_file()).getroot()
+    for props in root.iter("properties"):
+        name, source = props.findtext("name"), props.findtext("source")
+        if not name or not source:
+            continue
+        spec_part = source.split("@")[0].strip().split()[-1]
+        if "/" not in spec_part:
+            continue
+        layer, datatype = spec_part.split("/")
+        table[name.strip()] = (int(layer), int(datatype))
+    if not table:
+        raise CheckError(f"no layers found in {kit_layer_file()}")
+    return table
+
+
+def layer(name: str) -> tuple[int, int]:
+    """(layer, datatype) of a kit layer by name: 'Activ' (drawing), 'Metal1.text', 'TEXT'."""
+    key = name if "." in name else f"{name}.drawing"
+    table = _kit_layers()
+    if key not in table:
+        raise CheckError(f"the kit has no layer {key!r}")
+    return table[key]
+
+
+# ----------------------------------------------------------------------------------------------
+# derived pitches (from rule entries, never typed in)
+# ----------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Pitches:
+    cont: int          # contact pitch in a row: Cnt.a + Cnt.b
+    cont_to_gate: int  # contact centre to gate centre, minimum: Cnt.a/2 + Cnt.f + Gat.a/2
+    cont_to_act: int   # contact centre to Activ edge: Cnt.a/2 + Cnt.c
+    m1_cont_half: int  # half width of a Metal1 line over a contact (M1.c each side): Cnt.a/2 + M1.c
+    m1_endcap: int     # Metal1 beyond a contact at a line end: M1.c1
+
+
+def pitches() -> Pitches:
+    half_cont = on_grid(rule("Cnt_a") // 2, "Cnt.a/2")
+    return Pitches(
+        cont=rule("Cnt_a") + rule("Cnt_b"),
+        cont_to_gate=on_grid(half_cont + rule("Cnt_f") + rule("Gat_a") // 2, "contact to gate"),
+        cont_to_act=half_cont + rule("Cnt_c"),
+        m1_cont_half=half_cont + rule("M1_c"),
+        m1_endcap=rule("M1_c1"),
+    )
+
+
+def cont_count(length: int) -> int:
+    """How many contacts fit in a row on `length` dbu of Activ (Cnt.c each end, Cnt.b apart)."""
+    free = length - 2 * rule("Cnt_c")
+    n = (free + rule("Cnt_b")) // (rule("Cnt_a") + rule("Cnt_b"))
+    return max(int(n), 0)
+
+
+def cont_centres(lo: int, hi: int, align: str = "centre") -> list[int]:
+    """Centres of the most contacts that fit in a row in Activ from lo to hi (dbu).
+
+    align: "centre" (the row centred, rounded down onto the grid), "low" (first contact Cnt.c
+    from lo) or "high" (last contact Cnt.c from hi).
+    """
+    n = cont_count(hi - lo)
+    if n < 1:
+        raise CheckError(f"no contact fits in {hi - lo} dbu of Activ")
+    p = pitches()
+    span = n * rule("Cnt_a") + (n - 1) * rule("Cnt_b")
+    if align == "centre":
+        start = grid_floor(lo + (hi - lo - span) // 2)
+    elif align == "low":
+        start = lo + rule("Cnt_c")
+    elif align == "high":
+        start = hi - rule("Cnt_c") - span
+    else:
+        raise CheckError(f"unknown contact alignment {align!r}")
+    first = on_grid(start + rule("Cnt_a") // 2, "contact")
+    return [first + i * p.cont for i in range(n)]
+
+
+# ----------------------------------------------------------------------------------------------
+# a slice under construction
+# ----------------------------------------------------------------------------------------------
+
+class Slice:
+    """One slice cell (R0, origin at the bottom-left corner of the slice frame)."""
+
+    def __init__(self, name: str):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = dbu_um()
+        self.cell = self.layout.create_cell(name)
+        self.w = tpl("slice_width")
+        self.h = tpl("slice_height")
+        if self.w % tpl("x_grid"):
+            raise CheckError("template slice_width is not a multiple of x_grid")
+
+    # -- primitives -----------------------------------------------------------------------------
+    def _li(self, name: str) -> int:
+        lay, dt = layer(name)
+        return self.layout.layer(lay, dt)
+
+    def rect(self, lname: str, x0: int, y0: int, x1: int, y1: int) -> db.Box:
+        """A rectangle (dbu) on a kit layer; corners in any order, every value on the grid."""
+        for v in (x0, y0, x1, y1):
+            on_grid(v, f"{lname} rectangle")
+        box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        if box.width() <= 0 or box.height() <= 0:
+            raise CheckError(f"empty {lname} rectangle {box}")
+        self.cell.shapes(self._li(lname)).insert(box)
+        return box
+
+    def label(self, lname: str, text: str, x: int, y: int) -> None:
+        on_grid(x, f"label {text}")
+        on_grid(y, f"label {text}")
+        t = db.Text(text, db.Trans(x, y))
+        t.halign, t.valign = db.HAlign.HAlignCenter, db.VAlign.VAlignCenter
+        self.cell.shapes(self._li(lname)).insert(t)
+
+    def pin(self, text: str, box: db.Box, x: int | None = None, y: int | None = None) -> None:
+        """A Metal1 pin: a Metal1.pin shape over `box` and a Metal1.text label inside it."""
+        self.rect("Metal1.pin", box.left, box.bottom, box.right, box.top)
+        cx = x if x is not None else grid_floor(box.center().x)
+        cy = y if y is not None else grid_floor(box.center().y)
+        self.label("Metal1.text", text, cx, cy)
+
+    # -- contacts -------------------------------------------------------------------------------
+    def cont(self, cx: int, cy: int) -> db.Box:
+        """One contact centred at (cx, cy)."""
+        half = rule("Cnt_a") // 2
+        return self.rect("Cont", cx - half, cy - half, cx + half, cy + half)
+
+    def cont_column(self, cx: int, lo: int, hi: int, align: str = "centre") -> tuple[int, int]:
+        """A vertical row of contacts at x=cx in Activ spanning y lo..hi (the Activ edges).
+
+        Returns (bottom, top) of the contacts, for the Metal1 over them.
+        """
+        ys = cont_centres(lo, hi, align)
+        half = rule("Cnt_a") // 2
+        for cy in ys:
+            self.cont(cx, cy)
+        return ys[0] - half, ys[-1] + half
+
+    def cont_row(self, cy: int, lo: int, hi: int, align: str = "centre") -> tuple[int, int]:
+        """A horizontal row of contacts at y=cy in Activ spanning x lo..hi."""
+        xs = cont_centres(lo, hi, align)
+        half = rule("Cnt_a") // 2
+        for cx in xs:
+            self.cont(cx, cy)
+        return xs[0] - half, xs[-1] + half
+
+    # -- the frame ------------------------------------------------------------------------------
+    def frame(self, *, psd: bool = True) -> None:
+        """The template parts every slice has (docs/template.md).
+
+        Metal1 rails centred on the bottom (VSS in R0) and top (VDD) edges, NWell from
+        nwell_bottom to the top edge over the full width, pSD from psd_bottom to psd_top
+        (a tap slice passes psd=False: its N+ tie sits where the pSD would be), the Metal2
+        pass-throughs over the full height and the placement boundary.
+        """
+        t = template()
+        half_rail = on_grid(tpl("rail_width") // 2, "half rail")
+        self.rect("Metal1", 0, -half_rail, self.w, half_rail)
+        self.rect("Metal1", 0, self.h - half_rail, self.w, self.h + half_rail)
+        self.rect("Metal1.pin", 0, -half_rail, self.w, half_rail)
+        self.rect("Metal1.pin", 0, self.h - half_rail, self.w, self.h + half_rail)
+        self.label("Metal1.text", t["rails"]["bottom"], grid_floor(self.w // 2), 0)
+        self.label("Metal1.text", t["rails"]["top"], grid_floor(self.w // 2), self.h)
+        self.rect("NWell", 0, tpl("nwell_bottom"), self.w, self.h)
+        if psd:
+            self.rect("pSD", 0, tpl("psd_bottom"), self.w, tpl("psd_top"))
+        pw = um(t["passthrough"]["width"])
+        for _name, x in passthrough_tracks().items():
+            self.rect("Metal2", x - pw // 2, 0, x + pw // 2, self.h)
+        self.rect("prBoundary.boundary", 0, 0, self.w, self.h)
+
+    # -- limits ---------------------------------------------------------------------------------
+    def rail_inner(self) -> tuple[int, int]:
+        """y of the inner edges of the bottom and top rails."""
+        half_rail = on_grid(tpl("rail_width") // 2, "half rail")
+        return half_rail, self.h - half_rail
+
+    # -- output ---------------------------------------------------------------------------------
+    def write(self, path: Path | str) -> Path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        opt = db.SaveLayoutOptions()
+        opt.format = "GDS2"
+        self.layout.write(str(path), opt)
+        return path
+
+
+def passthrough_tracks() -> dict[str, int]:
+    """Pass-through name -> track centre x (dbu); each on the x grid offset by half a pitch."""
+    t = template()
+    pitch = tpl("x_grid")
+    pw = um(t["passthrough"]["width"])
+    tracks = {}
+    for name, x in t["passthrough"]["tracks"].items():
+        xc = um(x)
+        if (xc - pitch // 2) % pitch:
+            raise CheckError(f"pass-through {name} at {x} um is off the Metal2 track grid")
+        if xc - pw // 2 < 0 or xc + pw // 2 > tpl("slice_width"):
+            raise CheckError(f"pass-through {name} at {x} um does not fit in the slice")
+        tracks[name] = xc
+    xs = sorted(tracks.values())
+    for a, b in zip(xs, xs[1:]):
+        if b - a - pw < rule("Mn_b"):
+            raise CheckError("pass-through tracks closer than M2.b")
+    if pw < rule("Mn_a"):
+        raise CheckError("pass-through narrower than M2.a")
+    return tracks
+
+
+def generator_main(build, cell: str, argv=None) -> Path:
+    """The command line every generator script shares: `python SCRIPT --out FILE.gds`."""
+    ap = argparse.ArgumentParser(description=f"Draw the {cell} slice (klayout.db).")
+    ap.add_argument("--out", default=str(config.RUNS / "cells" / f"{cell}.gds"),
+                    help="GDS file to write (default: runs/cells/<cell>.gds)")
+    args = ap.parse_args(argv)
+    path = build().write(args.out)
+    print(path)
+    return path

@@ -1,0 +1,387 @@
+"""Behaviour of the Schmitt inverter: VTH, VTL and hysteresis from ngspice, and the lab verdict.
+
+    measure(netlist, cell, corner, method[, run_dir]) -> {"vth": V, "vtl": V, "vh": V}
+        method "ramp": benches/hyst_ramp.spice.j2 (slow transient up and down)
+        method "dc":   benches/hyst_dc.spice.j2   (DC sweep up, then down)
+    agreement(ramp, dc, agree_v) / check_agreement(...): the two methods per threshold
+    judge(results_by_corner, limits[, vdd_by_corner]) -> [Verdict(corner, term, value, limit, ok)]
+    worst(results_by_corner) -> (corner, vh): the least hysteresis over the corners
+
+Corners (model section, VDD, temperature) and bench settings come from spec.yaml only; the model
+section must be a .LIB section of the kit's cornerMOSlv.lib. Each measure() renders its bench into
+its own run folder with a copy of the kit's .spiceinit and runs `ngspice -b` there with
+PDK=ihp-sg13g2 and one thread. A failed run, a missing, unparsable or NaN value, an output that
+never switched, or a bench that applied other values than the spec raises CheckError.
+
+judge(), agreement() and worst() are pure: numbers in, verdict out.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+from typing import NamedTuple
+
+from flindra import pex
+from flindra.config import (RUNS, REPO, CheckError, kit_mos_corner_lib, kit_spiceinit, pdk_root,
+                            spec, tool)
+
+BENCHES = REPO / "benches"
+TEMPLATES = {"ramp": "hyst_ramp.spice.j2", "dc": "hyst_dc.spice.j2"}
+# the bench node each cell port goes to: bodies where the column's taps put them
+BENCH_NET = {"Y": "y", "A": "a", "VDD": "vdd", "VSS": "0", "VPB": "vdd", "VNB": "0"}
+REQUIRED_PORTS = ("Y", "A", "VDD", "VSS")
+RESULT_KEYS = {
+    "ramp": ("vth", "tth", "vtl", "ttl", "y_start", "y_top", "a_top", "y_end", "vdd_applied"),
+    "dc": ("vth", "vtl", "up_a_first", "up_a_last", "up_y_first", "up_y_last", "vdd_applied",
+           "down_a_first", "down_a_last", "down_y_first", "down_y_last"),
+}
+# shunt from every node to ground (ohm): gives cap-only extracted metal a DC path
+RSHUNT_OHM = 1e12
+# an output is "high" above 0.9*VDD and "low" below 0.1*VDD at the ends of the input swing
+HIGH, LOW = 0.9, 0.1
+LIMIT_KEYS = ("hysteresis_min", "vtl_min", "vth_max", "centre_offset_max")
+_RESULT = re.compile(r"^FLINDRA_RESULT\s+(\w+)\s*(.*?)\s*$")
+_TEMP = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+class Verdict(NamedTuple):
+    corner: str
+    term: str
+    value: float
+    limit: float
+    ok: bool
+
+
+# --------------------------------------------------------------------------------------------
+# spec and kit
+
+def corner_sections(lib: Path | None = None) -> set[str]:
+    """The .LIB section names defined in the kit's cornerMOSlv.lib."""
+    lib = Path(lib) if lib else kit_mos_corner_lib()
+    names = set()
+    for line in lib.read_text(errors="replace").splitlines():
+        w = line.split()
+        if len(w) == 2 and w[0].lower() == ".lib":
+            names.add(w[1])
+    if not names:
+        raise CheckError(f"no .LIB sections in {lib}")
+    return names
+
+
+def corner_settings(corner: str) -> dict:
+    corners = spec()["corners"]
+    if corner not in corners:
+        raise CheckError(f"unknown corner {corner!r}; spec.yaml corners: {', '.join(corners)}")
+    c = corners[corner]
+    try:
+        section, vdd, temp = str(c["section"]), float(c["vdd"]), float(c["temp_c"])
+    except (KeyError, TypeError, ValueError) as exc:
+        raise CheckError(f"spec.yaml corner {corner} incomplete: {exc}") from exc
+    lib = kit_mos_corner_lib()
+    if section not in corner_sections(lib):
+        raise CheckError(f"section {section} of corner {corner} is not in {lib.name}")
+    return {"section": section, "vdd": vdd, "temp_c": temp, "corner_lib": str(lib)}
+
+
+def bench_settings(lab: str = "lab1") -> dict:
+    try:
+        b = spec()["labs"][lab]["bench"]
+        return {k: float(b[k]) for k in ("ramp_us", "tstep_ns", "load_ff", "agree_v", "dc_step_mv")}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise CheckError(f"spec.yaml labs.{lab}.bench incomplete: {exc}") from exc
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.10g}"
+
+
+# --------------------------------------------------------------------------------------------
+# rendering and running
+
+def dut_nodes(ports: list[str], cell: str) -> str:
+    missing = [p for p in REQUIRED_PORTS if p not in ports]
+    if missing:
+        raise CheckError(f"{cell} has no port(s) {', '.join(missing)} (ports: {' '.join(ports)})")
+    unknown = [p for p in ports if p not in BENCH_NET]
+    if unknown:
+        raise CheckError(f"{cell} has port(s) the bench cannot connect: {', '.join(unknown)}")
+    if len(set(ports)) != len(ports):
+        raise CheckError(f"{cell} lists a port twice: {' '.join(ports)}")
+    return " ".join(BENCH_NET[p] for p in ports)
+
+
+def render(netlist: Path, cell: str, corner: str, method: str, run_dir: Path) -> Path:
+    """Write the bench deck of `method` for `cell` at `corner` into run_dir; return its path."""
+    import jinja2
+
+    if method not in TEMPLATES:
+        raise CheckError(f"unknown method {method!r}; methods: {', '.join(TEMPLATES)}")
+    netlist = Path(netlist).resolve()
+    sub = pex.read_subckt(netlist, cell)
+    pex.check_bodies(sub)
+    c = corner_settings(corner)
+    b = bench_settings()
+    values = {
+        "cell": cell, "corner": corner, "netlist": str(netlist),
+        "dut_nodes": dut_nodes(sub.ports, cell),
+        "section": c["section"], "corner_lib": c["corner_lib"],
+        "vdd": _fmt(c["vdd"]), "half": _fmt(c["vdd"] / 2), "temp_c": _fmt(c["temp_c"]),
+        "ramp_us": _fmt(b["ramp_us"]), "tstop_us": _fmt(2 * b["ramp_us"]),
+        "tstep_ns": _fmt(b["tstep_ns"]), "load_ff": _fmt(b["load_ff"]),
+        "dc_step_mv": _fmt(b["dc_step_mv"]), "dc_step_v": _fmt(b["dc_step_mv"] / 1000.0),
+        "rshunt": _fmt(RSHUNT_OHM),
+    }
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCHES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    try:
+        text = env.get_template(TEMPLATES[method]).render(**values)
+    except jinja2.TemplateError as exc:
+        raise CheckError(f"bench {TEMPLATES[method]}: {exc}") from exc
+    deck = run_dir / f"{cell}_{corner}_{method}.spice"
+    deck.write_text(text)
+    return deck
+
+
+def run_ngspice(deck: Path) -> str:
+    """Run ngspice -b on deck in its folder (with the kit's .spiceinit); return its output."""
+    ngspice = tool("ngspice")
+    run_dir = deck.parent
+    shutil.copyfile(kit_spiceinit(), run_dir / ".spiceinit")
+    env = dict(os.environ)
+    env.update(PDK_ROOT=str(pdk_root().parent), PDK=pdk_root().name, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=env,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as exc:
+        raise CheckError(f"cannot run ngspice: {exc}") from exc
+    out = proc.stdout + proc.stderr
+    log = deck.with_suffix(".log")
+    log.write_text(out)
+    if proc.returncode != 0:
+        tail = [ln for ln in out.splitlines() if ln.strip()][-3:]
+        raise CheckError(f"ngspice exited {proc.returncode} on {deck.name}: {' | '.join(tail)} (log {log})")
+    for bad in ("simulation(s) aborted", "Timestep too small", "doAnalyses:",
+                "could not find a valid modelname", "unknown subckt", "Could not find include file"):
+        if bad.lower() in out.lower():
+            raise CheckError(f"ngspice on {deck.name}: {bad!r} (log {log})")
+    if not any(ln.strip() == "FLINDRA_DONE" for ln in out.splitlines()):
+        raise CheckError(f"ngspice did not finish the control block of {deck.name} (log {log})")
+    return out
+
+
+def parse_results(text: str, keys, where: str = "ngspice output") -> dict[str, float]:
+    """Values of the FLINDRA_RESULT lines; every key must be there once, finite."""
+    found: dict[str, str] = {}
+    for line in text.splitlines():
+        m = _RESULT.match(line.strip())
+        if m:
+            if m.group(1) in found:
+                raise CheckError(f"{where}: {m.group(1)} printed twice")
+            found[m.group(1)] = m.group(2)
+    values = {}
+    for k in keys:
+        if k not in found:
+            raise CheckError(f"{where}: no value for {k}")
+        raw = found[k]
+        if not raw:
+            raise CheckError(f"{where}: {k} was not measured (the measurement failed)")
+        try:
+            v = float(raw)
+        except ValueError:
+            raise CheckError(f"{where}: {k} = {raw!r} is not a number") from None
+        if not math.isfinite(v):
+            raise CheckError(f"{where}: {k} = {raw!r} is not finite")
+        values[k] = v
+    return values
+
+
+def _applied_temps(text: str) -> set[float]:
+    return {float(t) for t in _TEMP.findall(text)}
+
+
+def _check_ramp_states(r: dict, vdd: float, where: str) -> None:
+    if not (r["y_start"] > HIGH * vdd and r["y_top"] < LOW * vdd and r["y_end"] > HIGH * vdd):
+        raise CheckError(f"{where}: output never switched cleanly (Y {r['y_start']:.3f} V at the "
+                         f"start, {r['y_top']:.3f} V at the top, {r['y_end']:.3f} V at the end)")
+    if abs(r["a_top"] - vdd) > 1e-6 * vdd:
+        raise CheckError(f"{where}: the ramp top is {r['a_top']} V, not VDD {vdd} V")
+
+
+def _check_ramp_times(r: dict, ramp_s: float, where: str) -> None:
+    if not 0 < r["tth"] < ramp_s:
+        raise CheckError(f"{where}: Y fell through VDD/2 at {r['tth']} s, not during the up-ramp")
+    if not ramp_s < r["ttl"] < 2 * ramp_s:
+        raise CheckError(f"{where}: Y rose through VDD/2 at {r['ttl']} s, not during the down-ramp")
+
+
+def _check_dc_states(r: dict, vdd: float, where: str) -> None:
+    tol = 1e-6 * vdd
+    for k, want in (("up_a_first", 0.0), ("up_a_last", vdd), ("down_a_first", vdd), ("down_a_last", 0.0)):
+        if abs(r[k] - want) > tol:
+            raise CheckError(f"{where}: sweep end {k} = {r[k]} V, not {want} V")
+    states = (r["up_y_first"] > HIGH * vdd, r["up_y_last"] < LOW * vdd,
+              r["down_y_first"] < LOW * vdd, r["down_y_last"] > HIGH * vdd)
+    if not all(states):
+        raise CheckError(f"{where}: output never switched cleanly (Y up-sweep {r['up_y_first']:.3f} -> "
+                         f"{r['up_y_last']:.3f} V, down-sweep {r['down_y_first']:.3f} -> "
+                         f"{r['down_y_last']:.3f} V)")
+
+
+def read_measurement(text: str, method: str, vdd: float, temp_c: float, ramp_s: float,
+                     where: str = "ngspice output") -> dict[str, float]:
+    """Check and reduce one bench output to {vth, vtl, vh}."""
+    if method not in RESULT_KEYS:
+        raise CheckError(f"unknown method {method!r}")
+    # the states first: a missing threshold of a circuit that never switched says so
+    state_keys = [k for k in RESULT_KEYS[method] if k not in ("vth", "vtl", "tth", "ttl")]
+    states = parse_results(text, state_keys, where)
+    if abs(states["vdd_applied"] - vdd) > 1e-6 * vdd:
+        raise CheckError(f"{where}: VDD applied {states['vdd_applied']} V, spec {vdd} V")
+    temps = _applied_temps(text)
+    if temps != {temp_c}:
+        raise CheckError(f"{where}: analysis temperature(s) {sorted(temps)} C, spec {temp_c} C")
+    if method == "ramp":
+        _check_ramp_states(states, vdd, where)
+    else:
+        _check_dc_states(states, vdd, where)
+    r = parse_results(text, RESULT_KEYS[method], where)
+    if method == "ramp":
+        _check_ramp_times(r, ramp_s, where)
+    for k in ("vth", "vtl"):
+        if not 0.0 <= r[k] <= vdd:
+            raise CheckError(f"{where}: {k} = {r[k]} V lies outside 0..VDD")
+    return {"vth": r["vth"], "vtl": r["vtl"], "vh": r["vth"] - r["vtl"]}
+
+
+def measure(netlist: Path, cell: str, corner: str, method: str, run_dir: Path | None = None) -> dict:
+    """VTH, VTL and VH (V) of `cell` in `netlist` at `corner` by `method` ("ramp" or "dc")."""
+    if run_dir is None:
+        base = RUNS / "sim"
+        base.mkdir(parents=True, exist_ok=True)
+        run_dir = Path(tempfile.mkdtemp(prefix=f"{cell}_{corner}_{method}_", dir=base))
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob(f"{cell}_{corner}_{method}.*"):
+        old.unlink()
+    deck = render(netlist, cell, corner, method, run_dir)
+    out = run_ngspice(deck)
+    c = corner_settings(corner)
+    b = bench_settings()
+    result = read_measurement(out, method, c["vdd"], c["temp_c"], b["ramp_us"] * 1e-6,
+                              where=f"{deck.name}")
+    deck.with_suffix(".json").write_text(json.dumps(
+        {"cell": cell, "corner": corner, "method": method, "netlist": str(netlist),
+         "section": c["section"], "vdd": c["vdd"], "temp_c": c["temp_c"], **result}, indent=1) + "\n")
+    return result
+
+
+# --------------------------------------------------------------------------------------------
+# verdicts (pure)
+
+def _value(r: dict, key: str, corner: str) -> float:
+    if not isinstance(r, dict) or key not in r:
+        raise CheckError(f"corner {corner}: no {key}")
+    try:
+        v = float(r[key])
+    except (TypeError, ValueError):
+        raise CheckError(f"corner {corner}: {key} = {r[key]!r} is not a number") from None
+    if not math.isfinite(v):
+        raise CheckError(f"corner {corner}: {key} = {v} is not finite")
+    return v
+
+
+def _vh(r: dict, corner: str) -> float:
+    vth, vtl = _value(r, "vth", corner), _value(r, "vtl", corner)
+    vh = vth - vtl
+    if "vh" in r and abs(_value(r, "vh", corner) - vh) > 1e-9:
+        raise CheckError(f"corner {corner}: vh {r['vh']} is not vth - vtl = {vh}")
+    return vh
+
+
+def agreement(ramp: dict, dc: dict, agree_v: float) -> list[tuple[str, float, float, float, bool]]:
+    """Per threshold: (term, ramp value, dc value, |difference|, within agree_v)."""
+    if not (isinstance(agree_v, (int, float)) and math.isfinite(agree_v) and agree_v > 0):
+        raise CheckError(f"agreement tolerance {agree_v!r} is not a positive number")
+    rows = []
+    for term in ("vth", "vtl"):
+        a, b = _value(ramp, term, "ramp"), _value(dc, term, "dc")
+        diff = abs(a - b)
+        rows.append((term, a, b, diff, diff <= agree_v))
+    return rows
+
+
+def check_agreement(ramp: dict, dc: dict, agree_v: float, corner: str = "") -> None:
+    """CheckError unless ramp and DC agree within agree_v on VTH and on VTL: a disagreement
+    means at least one measurement cannot be trusted, so the behaviour is undecided."""
+    bad = [f"{t} ramp {a:.4f} V vs dc {b:.4f} V (|diff| {d * 1000:.1f} mV)"
+           for t, a, b, d, ok in agreement(ramp, dc, agree_v) if not ok]
+    if bad:
+        raise CheckError(f"corner {corner}: ramp and DC methods disagree by more than "
+                         f"{agree_v * 1000:.0f} mV: " + "; ".join(bad))
+
+
+def judge(results_by_corner: dict, limits: dict, vdd_by_corner: dict | None = None) -> list[Verdict]:
+    """Apply the lab limits (fractions of each corner's VDD) to every corner's VTH/VTL.
+
+    hysteresis VTH-VTL >= hysteresis_min*VDD; VTL >= vtl_min*VDD; VTH <= vth_max*VDD;
+    |(VTH+VTL)/2 - VDD/2| <= centre_offset_max*VDD. A limit exactly met passes.
+    """
+    if vdd_by_corner is None:
+        vdd_by_corner = vdd_by_corner_from_spec()
+    if not results_by_corner:
+        raise CheckError("no corner results to judge")
+    if not isinstance(limits, dict) or set(limits) != set(LIMIT_KEYS):
+        raise CheckError(f"limits must be exactly {', '.join(LIMIT_KEYS)}; got {limits!r}")
+    lim = {}
+    for k in LIMIT_KEYS:
+        try:
+            lim[k] = float(limits[k])
+        except (TypeError, ValueError):
+            raise CheckError(f"limit {k} = {limits[k]!r} is not a number") from None
+        if not math.isfinite(lim[k]):
+            raise CheckError(f"limit {k} is not finite")
+    missing = [c for c in vdd_by_corner if c not in results_by_corner]
+    if missing:
+        raise CheckError(f"no results for corner(s) {', '.join(missing)}")
+    verdicts: list[Verdict] = []
+    for corner, r in results_by_corner.items():
+        if corner not in vdd_by_corner:
+            raise CheckError(f"no VDD for corner {corner}")
+        vdd = float(vdd_by_corner[corner])
+        if not (math.isfinite(vdd) and vdd > 0):
+            raise CheckError(f"VDD of corner {corner} is {vdd}")
+        vth, vtl = _value(r, "vth", corner), _value(r, "vtl", corner)
+        vh = _vh(r, corner)
+        off = abs((vth + vtl) / 2 - vdd / 2)
+        hmin, vtlmin = lim["hysteresis_min"] * vdd, lim["vtl_min"] * vdd
+        vthmax, offmax = lim["vth_max"] * vdd, lim["centre_offset_max"] * vdd
+        verdicts += [
+            Verdict(corner, "hysteresis", vh, hmin, vh >= hmin),
+            Verdict(corner, "vtl", vtl, vtlmin, vtl >= vtlmin),
+            Verdict(corner, "vth", vth, vthmax, vth <= vthmax),
+            Verdict(corner, "centre_offset", off, offmax, off <= offmax),
+        ]
+    return verdicts
+
+
+def vdd_by_corner_from_spec() -> dict[str, float]:
+    corners = spec()["corners"]
+    try:
+        return {c: float(v["vdd"]) for c, v in corners.items()}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise CheckError(f"spec.yaml corners incomplete: {exc}") from exc
+
+
+def worst(results_by_corner: dict) -> tuple[str, float]:
+    """(corner, VH) of the least hysteresis; ties go to the corner name first in order."""
+    if not results_by_corner:
+        raise CheckError("no corner results")
+    pairs = [(_vh(r, c), c) for c, r in results_by_corner.items()]
+    vh, corner = min(pairs)
+    return corner, vh

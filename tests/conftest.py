@@ -1,0 +1,61 @@
+"""Shared fixtures: one graded run of the lab-1 reference, reused by the report tests."""
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from flindra import drc, grade, lvs
+from flindra.config import REPO
+
+sys.path.insert(0, str(Path(__file__).parent))
+
+
+@pytest.fixture(scope="session")
+def ref_grade(tmp_path_factory):
+    run = tmp_path_factory.mktemp("grade_lab1_reference")
+    code, lines = grade.grade("lab1", None, run_root=run)
+    return SimpleNamespace(code=code, lines={line.name: line for line in lines}, run=run)
+
+
+@pytest.fixture(scope="session")
+def ref_runs(ref_grade):
+    reports = sorted((ref_grade.run / "drc").glob("*_full.lyrdb"))
+    logs = [p for p in (ref_grade.run / "lvs").glob("*.log") if not p.name.startswith("lvs_run_")]
+    assert len(reports) == 1 and len(logs) == 1, (reports, logs)
+    return {
+        "drc": drc.read_report(reports[0]),
+        "lvs": lvs.LvsResult(log=logs[0], match=lvs.read_verdict(logs[0]), extracted=None),
+    }
+
+
+def repo_copy(dest: Path) -> Path:
+    """A copy of the tracked (and untracked, not ignored) files of the repository."""
+    files = subprocess.run(
+        ["git", "ls-files", "--cached", "--others", "--exclude-standard"],
+        cwd=REPO, capture_output=True, text=True, check=True,
+    ).stdout.split()
+    for rel in files:
+        src = REPO / rel
+        if src.is_file():
+            (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+            (dest / rel).write_bytes(src.read_bytes())
+    return dest
+
+
+def apply_patch(patch: Path, root: Path) -> None:
+    subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(root), "-i", str(patch)],
+                   check=True, capture_output=True, text=True)
+
+
+def patch_header(patch: Path) -> dict:
+    """The header of a deliberate test bug: 'Must lose marks:' and 'Must keep marks:' lines."""
+    head = patch.read_text().split("\n--- ", 1)[0]
+    assert "deliberate test bug" in "\n".join(head.lower().splitlines()[:5]), patch
+    fields = {}
+    for line in head.splitlines():
+        for key in ("Must lose marks:", "Must keep marks:"):
+            if line.startswith(key):
+                fields[key[:-1]] = [w.strip() for w in line[len(key):].split(",") if w.strip()]
+    return fields

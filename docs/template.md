@@ -1,0 +1,149 @@
+# The Flindra slice template
+
+A Flindra cell is a *slice*: a rectangle of fixed height and width that stacks with other
+slices into a vertical *column*. The values live in `spec.yaml` (`template:`); every rule
+named here is a value of `rules/sg13g2.yaml` and is cited by its name in the kit's layout rules
+("SG13G2 Layout Rules", the section number the kit's DRC deck prints with it).
+
+## Site
+
+```
+SITE FlindraSlice
+  CLASS CORE ;
+  SYMMETRY X ;
+  SIZE 4.32 BY 3.78 ;
+END FlindraSlice
+```
+
+`SYMMETRY X`: a slice may be placed R0 or mirrored about its horizontal centre line (MX); that
+is how a column alternates.
+
+## The frame (R0, origin at the bottom-left corner)
+
+| item | value | why |
+| --- | --- | --- |
+| height | 3.78 um | the kit's row height (its core site is 0.48 by 3.78), so a slice also sits in the kit's rows |
+| width | 4.32 um (9 x 0.48) | a multiple of the Metal2 pitch 0.48; the widest slice, `fl_schm_inv_x1`, needs 4.315 um (below) |
+| rails | Metal1, 0.44 um wide, centred on the edges: VSS at y = 0, VDD at y = 3.78 (MX swaps them) | as the kit's cells; half of each rail lies outside the slice and is shared with the neighbour |
+| NWell | x 0..4.32, y 1.70..3.78 | one rectangle, up to the VDD edge, so the NWells of two slices that share a VDD rail merge |
+| pSD | x 0..4.32, y 1.70..3.60 (logic slices) | over the PMOS half; the top as in the kit's cells |
+| pass-throughs | Metal2, 0.20 um wide (M2.a), y 0..3.78, centre lines x CLK 0.72, D 2.16, RST 4.08 | on the 0.48 grid offset by half a pitch (0.24 + k x 0.48), M2.b apart, so a column carries three vertical signals through every slice |
+| boundary | prBoundary 0..4.32 x 0..3.78 | |
+
+Rules of the frame:
+
+- A slice draws with Activ, GatPoly, Cont and Metal1 only, plus the frame's NWell, pSD and
+  Metal2 pass-throughs: no other Metal2 and no Via1, so nothing in a slice can touch a
+  pass-through.
+- Everything lies in x 0..4.32; only the rails reach beyond the bottom and top edges
+  (to -0.22 and 4.00). Every coordinate is an integer number of 0.001 um database units and a
+  multiple of the kit's 5 nm grid.
+- Pins: a Metal1 text label (Metal1 text purpose) on Metal1 for each signal and supply pin of
+  `spec.yaml cells.<cell>.pins`; the bodies VPB (NWell) and VNB (substrate) have no label.
+
+### Why these NWell and pSD edges
+
+The edges are the same in every logic slice, so they are fixed by the slice with the tallest
+devices, `fl_schm_inv_x1` (NMOS 0.64 um, PMOS 1.28 um, one finger each):
+
+- NMOS Activ: 0.38..1.02 um (its lowest contact's Metal1 M1.b above the VSS rail).
+- PMOS Activ: its top is held down by pSD.i (pSD encloses a PFET gate by 0.30 um,
+  section 5.10): top = psd_top - 0.30 = 3.30, bottom = 3.30 - 1.28 = 2.02.
+- NWell bottom: NW.c (NWell encloses P+ Activ by 0.31, section 5.1) gives at most
+  2.02 - 0.31 = 1.71; NW.d (NWell 0.31 from N+ Activ) gives at least 1.02 + 0.31 = 1.33.
+  1.70 is the nearest to the kit's own 1.75 that fits, so a slice next to a kit cell leaves a
+  0.05 um step in the NWell edge, not a gap.
+- pSD bottom: pSD.i gives at most 2.02 - 0.30 = 1.72; pSD.j (pSD 0.30 from an NFET gate)
+  gives at least 1.32. It equals the NWell edge, 1.70.
+- pSD top 3.60: the kit's value. A kit cell has an N+ tie strip under its VDD rail from 3.63;
+  a pSD edge at 3.60 keeps pSD.d1 (0.03) from it when a slice abuts a kit cell. It also leaves
+  2 x 0.18 = 0.36 um (over pSD.b, 0.31) between the pSD of two slices sharing a VDD rail.
+
+### Why 4.32 um
+
+`fl_schm_inv_x1` places, left to right, the Mp0 island, the shared Mn/Mn1/Mp1/Mp island and the
+Mn0 island (the cell's script draws the floor plan). Its Activ spans 3.90 um; the leftmost
+island is P+ Activ and must stay NW.c = 0.31 um inside the NWell's edge at x = 0; the rightmost
+is N+ Activ and keeps half of Act.b (0.105 um) from the right edge, so that a neighbour in a row
+keeps Act.b. 0.31 + 3.90 + 0.105 = 4.315 um, the next multiple of 0.48 is 4.32 um. The script
+derives all of this from rule values and refuses to draw if the slice is too narrow.
+
+## Columns
+
+`flindra/column.py` stacks slices bottom-up at the slice height. Orientations must alternate
+(R0, MX, R0, ... or MX, R0, ...): then every pair of neighbours shares a rail of the same net
+(VDD against VDD, VSS against VSS), and `column.py` refuses any other order (R0 over R0 would
+put a VDD rail on a VSS rail).
+
+- The NWells of two neighbours merge only across a shared VDD rail. Across a VSS rail they stay
+  2 x 1.70 = 3.40 um apart (over NW.b1, 1.8 um, section 5.1). So an NWell *island* is two slices
+  (one at a column end may be a single slice).
+- The substrate is one body under the whole column (the kit's LVS joins all PWell of a layout
+  into one substrate net).
+- The rails of one net are separate Metal1 stripes. The column adds two Metal1 *power spines*
+  beside the slices, VSS on the left and VDD on the right, each as wide as a rail and M1.e
+  (0.22 um, wide-metal space, section 5.16) clear of the slice edges, with a stub to each of its
+  rails. They make VDD and VSS one net each, as the column's CDL has them.
+- The flat copy for LVS keeps the kit's device labels ("well", "sub!") and replaces the slices'
+  own labels by column labels: VDD and VSS on every rail, CLK/D/RST on the pass-throughs, and
+  each slice's signal pins as NAME_i (i = slice position, 0 at the bottom).
+
+## Tap policy and N
+
+The slices are tapless: their NWell (PMOS body, VPB) and substrate (NMOS body, VNB) are tied
+only by a tap slice, `fl_tap`, which has an N+ tie in the NWell under VDD (the kit's LVS device
+`ntap1`, VDD to the NWell island) and a P+ tie in the substrate over VSS (`ptap1`, VSS to the
+substrate).
+
+**Policy: every NWell island of a column holds one tap slice. With alternating orientations an
+island is the two slices that share a VDD rail, so N = 2: one tap slice in every pair of
+slices that share a VDD rail.** `spec.yaml template.tap_every` is this N. `column.py` refuses a
+column with an untied island; the kit's DRC flags it too (LU.a), and the LVS of a column shows
+one `ntap1` per island (and the `ptap1`s, which the kit's LVS merges into one device when they
+are in parallel).
+
+Why N is 2 and not more:
+
+- The islands: an NWell island without a tie is a floating PMOS body, whatever the latch-up
+  distance. Islands are two slices, so there must be a tap in every two slices, in the right
+  place: in each pair sharing a VDD rail (T S S T and S T T S are fine, S S T T is not).
+- Latch-up (section 7.2): LU.a asks every P+ Activ in an NWell to be within 20 um of an NWell
+  tie, measured inside the NWell; LU.b every N+ Activ in the substrate within 20 um of a
+  substrate tie. 20 um is 5.3 slice heights, so latch-up alone would allow a tap slice in every
+  5 slices of a continuous well. Inside a two-slice island with its tap, the farthest P+ Activ is
+  2.0 um from the N+ tie, and with one tap in every island the farthest N+ Activ of any slice
+  is less than 6.7 um from a P+ tie (a slice at the far end of its island from the tap): both
+  far inside 20 um. So the islands bind N, and LU.a/LU.b bound it
+  only if a future template let the NWell run on across slices.
+
+## The tap slice
+
+`fl_tap` uses the frame without the pSD over the NWell half (its N+ tie lies there). The N+ tie
+is one contact row high (Cnt.a + 2 Cnt.c = 0.30 um) and NW.e (0.24 um) inside the NWell's
+edges; the P+ tie mirrors it 0.24 um above the VSS edge, with its own pSD (pSD.c1). The kit's
+LVS recognises them by the NWell holding a TEXT label "well" (`ntap1`) and by a Substrate
+marker over the P+ tie holding a TEXT label "sub!" (`ptap1`).
+
+The CDL form the kit's LVS reads (its reader turns an `R` element whose model contains "tap" and
+which has two nets into a tap device with terminals TIE, WELL and parameters A, P):
+
+```
+RNTAP VDD VPB ntap1 A=1.152p P=8.28u
+RPTAP VSS VNB ptap1 A=1.152p P=8.28u
+```
+
+TIE first, then WELL. A is the tie's Activ area in m2 (`p` = um2), P its perimeter in m
+(`u` = um); they are compared with a relative tolerance of 1e-6, so they must be exact
+(`python cells/fl_tap/fl_tap.py --tie-params` prints them). Values in um without the scale
+(A=1.152) do not match.
+
+## What the kit's LVS does not see
+
+- The pass-throughs. In a column they connect no device, so their nets are floating and the
+  kit's LVS purges them on both sides: a pass-through moved 0.48 um off its track in one slice
+  (so it no longer joins its neighbours), cut, or joined to another still gives "Netlists match"
+  and a clean DRC. `column.passthrough_problems()` checks them geometrically (one Metal2 piece
+  per track over the whole column), and so does the template check of a slice.
+- The tap policy. The column's CDL is made from the same slice list as the layout, so an
+  untied island is untied on both sides and LVS matches; the policy is enforced by `column.py`
+  and by the DRC (LU.a).
