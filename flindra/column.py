@@ -35,6 +35,7 @@ import klayout.db as db
 
 from flindra import config
 from flindra import layout as L
+from flindra.cdl import subckt_ports
 from flindra.config import CheckError
 
 ORIENTATIONS = ("R0", "MX")
@@ -146,12 +147,11 @@ def _pin_labels(ly: db.Layout, cell: db.Cell) -> list[tuple[str, db.Point]]:
     return out
 
 
-def build(cells: list[tuple[Path | str, str]], top: str = "fl_column", spines: bool = True,
-          require_taps: bool = True) -> Column:
+def build(cells: list[tuple[Path | str, str]], top: str = "fl_column") -> Column:
     """Stack (slice GDS, R0|MX) bottom-up into a new layout with top cell `top`.
 
     spines: add the column-level power spines (power_spines) that make each supply one net.
-    require_taps: refuse a column with an NWell island that no tap slice ties.
+    A column with an NWell island that no tap slice ties is refused.
     """
     if not cells:
         raise CheckError("a column needs at least one slice")
@@ -186,13 +186,11 @@ def build(cells: list[tuple[Path | str, str]], top: str = "fl_column", spines: b
         e.cell = loaded[key].name
         top_cell.insert(db.CellInstArray(loaded[key].cell_index(), _slice_trans(i, e.orient, h)))
     column = Column(top, entries, col, h, w)
-    if require_taps:
-        bare = untapped_islands(column)
-        if bare:
-            raise CheckError(f"NWell island(s) {bare} hold no tap slice (tap policy, "
-                             "docs/template.md)")
-    if spines:
-        power_spines(column)
+    bare = untapped_islands(column)
+    if bare:
+        raise CheckError(f"NWell island(s) {bare} hold no tap slice (tap policy, "
+                         "docs/template.md)")
+    power_spines(column)
     return column
 
 
@@ -300,32 +298,14 @@ def _cell_cdl(cell: str) -> Path:
     return path
 
 
-def _subckt_pins(cdl: str, cell: str) -> list[str]:
-    lines, cont = [], None
-    for raw in cdl.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and cont is not None:
-            cont.extend(line[1:].split())
-            continue
-        if cont is not None:
-            break
-        parts = line.split()
-        if len(parts) >= 2 and parts[0].upper() == ".SUBCKT" and parts[1] == cell:
-            cont = parts[2:]
-    if cont is None:
-        raise CheckError(f"no .SUBCKT {cell} in its CDL")
-    return [p for p in cont if "=" not in p]
-
-
 def column_cdl(column: Column) -> str:
     """The column CDL: the cells' hand CDL texts and a top subckt instancing them."""
     texts, pins_of = [], {}
     for cell in dict.fromkeys(e.cell for e in column.entries):
         text = _cell_cdl(cell).read_text()
-        pins_of[cell] = _subckt_pins(text, cell)
-        spec_pins = config.spec().get("cells", {}).get(cell, {}).get("pins")
-        if spec_pins is not None and spec_pins != pins_of[cell]:
-            raise CheckError(f"{cell}: CDL pins {pins_of[cell]} differ from spec.yaml {spec_pins}")
+        # nets by pin name, in the order the CDL declares: the order itself is held to
+        # spec.yaml by LVS's port-order check (flindra/cdl.py), not here
+        pins_of[cell] = subckt_ports(_cell_cdl(cell), cell)
         texts.append(text.rstrip() + "\n")
     islands = column.nwell_islands()
     ports = list(SUPPLIES) + list(L.passthrough_tracks())
@@ -420,14 +400,11 @@ def main(argv=None) -> int:
                     help="bottom-up list CELL:ORIENT,... (ORIENT R0 or MX), e.g. fl_tap:R0,fl_schm_inv_x1:MX")
     ap.add_argument("--out", required=True, help="output folder (use runs/... or /tmp)")
     ap.add_argument("--top", default="fl_column", help="top cell / subckt name")
-    ap.add_argument("--allow-untapped", action="store_true",
-                    help="build even if an NWell island holds no tap slice (for experiments)")
     args = ap.parse_args(argv)
     out = Path(args.out)
     items = parse_cells(args.cells)
     gds = {cell: generate_cell(cell, out / "cells") for cell in dict.fromkeys(c for c, _ in items)}
-    column = build([(gds[c], o) for c, o in items], top=args.top,
-                   require_taps=not args.allow_untapped)
+    column = build([(gds[c], o) for c, o in items], top=args.top)
     for kind, path in write(column, out).items():
         print(f"{kind}: {path}")
     problems = passthrough_problems(column)

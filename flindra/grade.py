@@ -33,6 +33,7 @@ class CheckLine:
     max: int
     reason: str
     error: bool = False
+    data: dict | None = None     # measured values behind the line (BEHAVIOUR: per corner)
 
     def render(self) -> str:
         status = "ERROR" if self.error else ("ok" if self.score == self.max else "miss")
@@ -97,7 +98,7 @@ def _check_behaviour(cell_gds: Path, lab: dict, run_dir: Path, marks: int) -> Ch
     reason = "; ".join(parts)
     if failed:
         reason += " | fails: " + ", ".join(f"{v.corner} {v.term} {v.value:.3f} vs {v.limit:.3f}" for v in failed)
-    return CheckLine("BEHAVIOUR", 0 if failed else marks, marks, reason)
+    return CheckLine("BEHAVIOUR", 0 if failed else marks, marks, reason, data=results)
 
 
 def _check_template(cell_gds: Path, cell: str, marks: int) -> CheckLine:

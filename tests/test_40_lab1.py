@@ -45,6 +45,10 @@ def test_fault_loses_marks(patch, tmp_path):
         assert by_name[name].score < by_name[name].max, by_name[name].render()
     for name in keep:
         assert by_name[name].score == by_name[name].max, by_name[name].render()
+    if patch.stem == "feedback_source_cut":
+        # the brief: with the feedback pair's source node cut the cell shows zero hysteresis
+        vh = [r["vh"] for r in by_name["BEHAVIOUR"].data.values()]
+        assert max(abs(v) for v in vh) < 0.010, vh
 
 
 def test_script_that_crashes_is_error(tmp_path):
