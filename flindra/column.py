@@ -150,8 +150,8 @@ def _pin_labels(ly: db.Layout, cell: db.Cell) -> list[tuple[str, db.Point]]:
 def build(cells: list[tuple[Path | str, str]], top: str = "fl_column") -> Column:
     """Stack (slice GDS, R0|MX) bottom-up into a new layout with top cell `top`.
 
-    spines: add the column-level power spines (power_spines) that make each supply one net.
-    A column with an NWell island that no tap slice ties is refused.
+    The column-level power spines (power_spines) make each supply one net. A column with an
+    NWell island that no tap slice ties is refused.
     """
     if not cells:
         raise CheckError("a column needs at least one slice")

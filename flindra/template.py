@@ -93,14 +93,18 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
     m1 = region(METAL1)
     rails = {"bottom": db.Box(0, -half_rail, w, half_rail), "top": db.Box(0, h - half_rail, w, h + half_rail)}
     inside = db.Region(db.Box(0, 0, w, h))
-    outer_rails = (db.Region(rails["bottom"]) + db.Region(rails["top"])) - inside
-    # beyond the slice edges Metal1 is the two half-rails and nothing else
-    outer_ok = ((m1 - inside) ^ outer_rails).is_empty()
+    outside_m1 = m1 - inside
+    big = 10 * h
+    beyond = {"bottom": db.Region(db.Box(-big, -big, w + big, 0)),
+              "top": db.Region(db.Box(-big, h, w + big, h + big))}
     for side, box in rails.items():
         net = t["rails"][side]
-        ok = (db.Region(box) - m1).is_empty() and outer_ok
+        covered = (db.Region(box) - m1).is_empty()
+        # beyond the slice edge Metal1 is the half-rail and nothing else
+        exact = ((outside_m1 & beyond[side]) ^ (db.Region(box) - inside)).is_empty()
+        ok = covered and exact
         add(f"{net} rail", ok, f"Metal1 {t['rail_width']} um rail centred on the {side} edge"
-            + ("" if ok else ": missing, cut or other Metal1 beyond the edge"))
+            + ("" if ok else ": missing, cut, or other Metal1 beyond the edge"))
 
     nwell = region(NWELL)
     want_nw = db.Region(db.Box(0, um(t["nwell_bottom"], dbu), w, h))
