@@ -11,7 +11,8 @@ LAB         ?= lab1
 SUBMISSION  ?=
 CELL        ?= fl_schm_inv_x1
 RUN         ?= runs/$(CELL)
-export PDK_ROOT ?= /opt/pdk
+# PDK_ROOT comes from the machine (the kit lies under $(PDK_ROOT)/ihp-sg13g2)
+export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
 .PHONY: venv grade test drc lvs pex sim column clean

@@ -119,3 +119,24 @@ def test_cdl_missing_file(tmp_path):
 def test_cdl_continuation_lines(tmp_path):
     (tmp_path / "x.cdl").write_text(".SUBCKT c Y A\n+ VDD VSS\n.ENDS\n")
     assert cdl.subckt_ports(tmp_path / "x.cdl", "c") == ["Y", "A", "VDD", "VSS"]
+
+
+def test_drc_run_without_gds(tmp_path):
+    with pytest.raises(CheckError):
+        drc.run(tmp_path / "none.gds", "top", tmp_path / "drc")
+
+
+def test_lvs_run_without_gds_or_netlist(tmp_path, ref_runs):
+    (tmp_path / "x.cdl").write_text(".SUBCKT top A\n.ENDS\n")
+    with pytest.raises(CheckError):
+        lvs.run(tmp_path / "none.gds", tmp_path / "x.cdl", "top", tmp_path / "lvs")
+    with pytest.raises(CheckError):
+        lvs.run(ref_runs["drc"].report, tmp_path / "none.cdl", "top", tmp_path / "lvs2")
+
+
+def test_drc_on_garbled_gds_is_error(tmp_path):
+    """The kit runner on a file that is not GDS writes no report: an error, not a clean run."""
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"garbage" * 10)
+    with pytest.raises(CheckError):
+        drc.run(bad, "top", tmp_path / "drc")

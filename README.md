@@ -6,7 +6,7 @@ generator script on DRC, LVS, extracted behaviour and template fit.
 
 ## The two commands
 
-On a fresh machine of this project's kind (the kit under `$PDK_ROOT`, default `/opt/pdk`; KLayout,
+On a fresh machine of this project's kind (the kit under `$PDK_ROOT`, which the machine sets; KLayout,
 Magic 8.3 and ngspice 45 on PATH; Python 3.11), these do all set-up themselves (a local venv with
 the pinned packages of `requirements.txt`):
 
