@@ -9,7 +9,7 @@ from flindra.config import CheckError
 
 
 def _cell_steps(step: str, cell: str, run_dir: Path) -> int:
-    from flindra import cdl, column, drc, grade, lvs, pex, sim
+    from flindra import cdl, column, drc, grade, lvs, pex
     from flindra.config import cell_dir, spec
 
     gds = grade.build_cell(grade.reference_script(cell), cell, run_dir / "build")
@@ -26,16 +26,18 @@ def _cell_steps(step: str, cell: str, run_dir: Path) -> int:
             print(f"LVS {cell}: {res.summary()}; {why}  log {res.log}")
             return 0 if res.match and ok else 1
         return 0
-    netlists = {}
-    for c, values in spec()["corners"].items():
-        netlists[c] = pex.extract(gds, cell, run_dir / "pex" / c, rc=values["rc"])
-        print(f"PEX {cell} {c} (RC {values['rc']}): {netlists[c]}")
     if step == "pex":
+        for c, values in spec()["corners"].items():
+            netlist = pex.extract(gds, cell, run_dir / "pex" / c, rc=values["rc"])
+            print(f"PEX {cell} {c} (RC {values['rc']}): {netlist}")
         return 0
-    results = {c: sim.measure(netlists[c], cell, c, "ramp", run_dir / "sim" / c) for c in netlists}
-    for c, r in results.items():
-        print(f"SIM {cell} {c}: VTH {r['vth']:.4f} V  VTL {r['vtl']:.4f} V  VH {r['vh']:.4f} V")
-    return 0
+    # sim: the behaviour check of the lab whose cell this is (limits from spec.yaml)
+    labs = [lab for lab in spec()["labs"].values() if lab["cell"] == cell]
+    if not labs:
+        raise CheckError(f"no lab of spec.yaml judges {cell}: no behaviour limits for it")
+    line = grade._check_behaviour(gds, labs[0], run_dir, labs[0]["marks"]["behaviour"])
+    print(f"SIM {cell}: {line.reason}")
+    return 0 if line.score == line.max else 1
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -40,7 +40,7 @@ class DrcResult:
         if self.clean:
             return f"0 markers in {self.categories} rules"
         worst = ", ".join(f"{rule}: {n}" for rule, n in sorted(self.counts.items()))
-        return f"{self.total} markers ({worst})"
+        return f"{self.total} marker{'' if self.total == 1 else 's'} ({worst})"
 
 
 def run(gds: Path, topcell: str, run_dir: Path, timeout_s: int | None = None) -> DrcResult:

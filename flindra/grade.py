@@ -49,6 +49,7 @@ def build_cell(script: Path, cell: str, run_dir: Path) -> Path:
     script = Path(script).resolve()
     if not script.is_file():
         raise CheckError(f"script missing: {script}")
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     out = run_dir / f"{cell}.gds"
     if out.exists():

@@ -25,7 +25,8 @@ def test_marks_add_up():
 
 
 def test_faults_exist():
-    assert len(FAULTS) >= 2
+    assert [p.stem for p in FAULTS] == ["clk_passthrough_off_track", "feedback_source_cut",
+                                        "metal1_sliver_under_m1a"]
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=[p.stem for p in FAULTS])
@@ -45,6 +46,9 @@ def test_fault_loses_marks(patch, tmp_path):
         assert by_name[name].score < by_name[name].max, by_name[name].render()
     for name in keep:
         assert by_name[name].score == by_name[name].max, by_name[name].render()
+    if patch.stem == "metal1_sliver_under_m1a":
+        # one marker in each of the column's two copies of the slice, and no other rule
+        assert by_name["DRC"].reason.startswith("2 markers (M1.a: 2)"), by_name["DRC"].render()
     if patch.stem == "feedback_source_cut":
         # the brief: with the feedback pair's source node cut the cell shows zero hysteresis
         vh = [r["vh"] for r in by_name["BEHAVIOUR"].data.values()]
