@@ -43,7 +43,7 @@ class DrcResult:
         return f"{self.total} marker{'' if self.total == 1 else 's'} ({worst})"
 
 
-def run(gds: Path, topcell: str, run_dir: Path, timeout_s: int | None = None) -> DrcResult:
+def run(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
     """Run the kit DRC (main + extra rules, no density) on `gds` and read its report."""
     gds = Path(gds)
     if not gds.is_file():
@@ -59,10 +59,7 @@ def run(gds: Path, topcell: str, run_dir: Path, timeout_s: int | None = None) ->
         "--no_density",
     ]
     with open(run_dir / "flindra_drc.out", "w") as out:
-        try:
-            proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired as exc:
-            raise CheckError(f"DRC timed out after {timeout_s} s") from exc
+        proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT)
     # run_drc.py exits 1 when it found violations and also when it crashed: the report decides.
     reports = sorted(run_dir.glob("*_full.lyrdb"))
     if len(reports) != 1:

@@ -21,9 +21,9 @@ from flindra import cdl, column, drc, lvs, pex, sim, template
 from flindra.config import REPO, RUNS, CheckError, cell_dir, spec
 
 # Script contract (README "Writing a lab script"): run as `python SCRIPT --out FILE.gds` in its
-# own run folder; writes one GDS whose single top cell is the lab's cell.
+# own run folder; writes one GDS whose single top cell is the lab's cell. A student's script is
+# stopped after this long (a guard against a script that never ends); that is an ERROR.
 SCRIPT_TIMEOUT_S = 300
-STEP_TIMEOUT_S = 900
 
 
 @dataclass
@@ -73,12 +73,12 @@ def build_cell(script: Path, cell: str, run_dir: Path) -> Path:
 
 
 def _check_drc(col: column.Column, run_dir: Path, marks: int) -> CheckLine:
-    res = drc.run(col.gds, col.topcell, run_dir / "drc", timeout_s=STEP_TIMEOUT_S)
+    res = drc.run(col.gds, col.topcell, run_dir / "drc")
     return CheckLine("DRC", marks if res.clean else 0, marks, f"{res.summary()} (column {col.describe})")
 
 
 def _check_lvs(col: column.Column, cell: str, run_dir: Path, marks: int) -> CheckLine:
-    res = lvs.run(col.flat_gds, col.cdl, col.topcell, run_dir / "lvs", timeout_s=STEP_TIMEOUT_S)
+    res = lvs.run(col.flat_gds, col.cdl, col.topcell, run_dir / "lvs")
     order_ok, order_reason = cdl.check_port_order(cell_dir(cell) / f"{cell}.cdl", cell)
     ok = res.match and order_ok
     return CheckLine("LVS", marks if ok else 0, marks, f"{res.summary()}; {order_reason}")

@@ -27,8 +27,7 @@ class LvsResult:
         return "netlists match" if self.match else "netlists don't match"
 
 
-def run(gds: Path, netlist: Path, topcell: str, run_dir: Path,
-        timeout_s: int | None = None) -> LvsResult:
+def run(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> LvsResult:
     gds, netlist, run_dir = Path(gds), Path(netlist), Path(run_dir)
     for path, what in ((gds, "layout"), (netlist, "netlist")):
         if not path.is_file():
@@ -43,10 +42,7 @@ def run(gds: Path, netlist: Path, topcell: str, run_dir: Path,
         f"--run_dir={run_dir.resolve()}",
     ]
     with open(run_dir / "flindra_lvs.out", "w") as out:
-        try:
-            subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired as exc:
-            raise CheckError(f"LVS timed out after {timeout_s} s") from exc
+        subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT)
     log = run_dir / f"{gds.stem}.log"
     extracted = run_dir / f"{gds.stem}_extracted.cir"
     return LvsResult(log=log, match=read_verdict(log),
