@@ -36,8 +36,25 @@ non-zero on a miss: `make column|drc|lvs|pex|sim CELL=fl_schm_inv_x1` (run folde
 - Limits: the script must finish within 300 s.
 
 The grader prints one line per check, `score/max`, `ok`/`miss`/`ERROR` and a reason, then the
-total. A check that cannot run prints ERROR with the cause, scores nothing, and makes the exit
-code non-zero; a layout that merely loses marks exits 0.
+total. Each check is all-or-nothing. A check that cannot run prints ERROR with the cause, scores
+nothing, and makes the exit code non-zero; a layout that merely loses marks exits 0. A layout
+whose pin labels are missing, or whose labelled nets are split into parts, cannot be extracted
+with named ports: its BEHAVIOUR check is then an ERROR.
+
+The checks of lab 1 (`fl_schm_inv_x1`):
+- DRC: the kit's `run_drc.py`, main and extra rules, density off, on a column of the slice in
+  both orientations with a tap slice in each NWell island; zero markers, read from the report.
+- LVS: the kit's `run_lvs.py` on the flattened column against a column CDL made from the hand
+  CDLs (verdict read from its log), and the port order of the cell's `.subckt` line against
+  spec.yaml (the kit LVS matches ports by name).
+- BEHAVIOUR: the slice extracted with Magic (R and C of each corner's RC pair), slow ramps up
+  and down at tt and ss giving VTH, VTL and hysteresis, judged against spec.yaml's lab-1 limits;
+  a DC sweep up then down must agree with the ramp within spec.yaml's `agree_v`.
+- TEMPLATE: the slice against docs/template.md (frame, rails, NWell/pSD edges, pass-through
+  tracks, pins, grid).
+
+Deliberate faulty submissions live in `labs/lab1/faults/` as patches to the reference script;
+each header names the checks that must lose marks, and `tests/test_40_lab1.py` grades each.
 
 ## Layout of the repository
 
@@ -49,3 +66,21 @@ code non-zero; a layout that merely loses marks exits 0.
 - `benches/`: jinja2 SPICE bench templates; `magic/`: the extraction Tcl.
 - `labs/lab1/faults/`: deliberate faulty submissions (patches) and the checks each must lose.
 - `tests/`: ordered bottom-up: rules and spec, sign-off tools, cells, columns, labs.
+
+## Measured
+
+Each figure names the run that made it.
+
+- `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run` at commit 93f5830, on the
+  8-core machine of this project's kind: green, 224 tests, 239 s wall (218 s of them pytest,
+  the rest the venv from PyPI). The suite runs its kit steps mostly one after another (user time
+  266 s against 239 s wall), so a 2-core machine should not take much longer; not yet run on one.
+- `make grade` at commit 93f5830, lab-1 reference (extracted slice, ramp method):
+
+  | corner | VTH (V) | VTL (V) | hysteresis (V) | hysteresis / VDD |
+  |---|---|---|---|---|
+  | tt (mos_tt, 1.20 V, 27 C, RC nominal) | 0.782 | 0.438 | 0.344 | 0.287 |
+  | ss (mos_ss, 1.08 V, 125 C, RC hrhc) | 0.704 | 0.404 | 0.300 | 0.278 |
+
+  against the limits of spec.yaml `labs.lab1.limits` (hysteresis at least 0.20 VDD, VTL at
+  least 0.25 VDD, VTH at most 0.75 VDD, centre within 0.06 VDD of VDD/2).
