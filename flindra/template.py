@@ -9,20 +9,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from flindra import layout as L
 from flindra.config import CheckError, spec
 
-# Layers by the kit's names (sg13g2 layer map): (layer, datatype).
-METAL1, METAL1_TEXT = (8, 0), (8, 25)
-METAL2 = (10, 0)
-NWELL, PSD = (31, 0), (14, 0)
+# Layers by the kit's names, (layer, datatype) read from the kit's layer file.
+METAL1, METAL1_TEXT = L.layer("Metal1"), L.layer("Metal1.text")
+METAL2 = L.layer("Metal2")
+NWELL, PSD = L.layer("NWell"), L.layer("pSD")
 BODY_PINS = ("VPB", "VNB")
-
-
-def um(v: float, dbu: float) -> int:
-    n = round(v / dbu)
-    if abs(n * dbu - v) > 1e-9:
-        raise CheckError(f"template value {v} um is not on the {dbu} um database grid")
-    return n
 
 
 def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
@@ -51,10 +45,10 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
     if abs(dbu - spec()["kit"]["dbu_um"]) > 1e-12:
         return items
 
-    w, h = um(t["slice_width"], dbu), um(t["slice_height"], dbu)
-    half_rail = um(t["rail_width"] / 2, dbu)
-    step = um(grid, dbu)
-    pitch = um(t["x_grid"], dbu)
+    w, h = L.um(t["slice_width"]), L.um(t["slice_height"])
+    half_rail = L.um(t["rail_width"] / 2)
+    step = L.um(grid)
+    pitch = L.um(t["x_grid"])
 
     def region(ld) -> db.Region:
         li = layout.find_layer(*ld)
@@ -107,18 +101,18 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
             + ("" if ok else ": missing, cut, or other Metal1 beyond the edge"))
 
     nwell = region(NWELL)
-    want_nw = db.Region(db.Box(0, um(t["nwell_bottom"], dbu), w, h))
+    want_nw = db.Region(db.Box(0, L.um(t["nwell_bottom"]), w, h))
     add("NWell edge", (nwell ^ want_nw).is_empty(), f"NWell must be exactly x 0..{t['slice_width']}, y {t['nwell_bottom']}..{t['slice_height']}")
 
     psd = region(PSD)
-    want_psd = db.Region(db.Box(0, um(t["psd_bottom"], dbu), w, um(t["psd_top"], dbu)))
+    want_psd = db.Region(db.Box(0, L.um(t["psd_bottom"]), w, L.um(t["psd_top"])))
     add("pSD edge", (psd ^ want_psd).is_empty(), f"pSD must be exactly x 0..{t['slice_width']}, y {t['psd_bottom']}..{t['psd_top']}")
 
     m2 = region(METAL2)
-    pw = um(t["passthrough"]["width"], dbu)
+    pw = L.um(t["passthrough"]["width"])
     track_boxes = db.Region()
     for name, x in t["passthrough"]["tracks"].items():
-        xc = um(x, dbu)
+        xc = L.um(x)
         box = db.Box(xc - pw // 2, 0, xc + pw // 2, h)
         track_boxes.insert(box)
         touching = m2.interacting(db.Region(box))
