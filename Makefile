@@ -3,6 +3,7 @@
 #   make grade LAB=lab1 SUBMISSION=path/to/script.py
 #   make test                  the test suite
 #   make drc|lvs|pex|sim CELL=fl_schm_inv_x1
+#   make sheets                render the labs' task sheets (labs/<lab>/sheet.md) from spec.yaml
 
 PYTHON_BOOT ?= python3.11
 VENV        := .venv
@@ -15,7 +16,7 @@ RUN         ?= runs/$(CELL)
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv grade test drc lvs pex sim column clean
+.PHONY: venv grade test drc lvs pex sim column sheets clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -44,6 +45,9 @@ pex: venv
 
 sim: venv
 	$(PY) -m flindra sim $(CELL) $(RUN)/sim
+
+sheets: venv
+	$(PY) -m flindra.sheets
 
 clean:
 	rm -rf runs

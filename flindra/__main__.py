@@ -5,28 +5,34 @@ import argparse
 import sys
 from pathlib import Path
 
-from flindra.config import CheckError
+from flindra.config import CheckError, Miss
 
 
 def _cell_steps(step: str, cell: str, run_dir: Path) -> int:
-    from flindra import cdl, column, drc, grade, lvs, pex
-    from flindra.config import cell_dir, spec
+    from flindra import column, grade, pex
+    from flindra.config import spec
 
     gds = grade.build_cell(grade.reference_script(cell), cell, run_dir / "build")
-    if step in ("column", "drc", "lvs"):
+    if step == "drc":
+        # the grader's DRC: the cell in the lab block (its column and rows of slices side by side)
+        line = grade._check_drc(cell, gds, run_dir, 1)
+        print(f"DRC {cell}: {line.reason}  reports in {run_dir / 'drc'}")
+        return 0 if line.score == line.max else 1
+    if step == "lvs":
+        # the grader's LVS: the slice alone with its own labels, the lab column, the port order
+        line = grade._check_lvs(cell, gds, run_dir, 1)
+        print(f"LVS {cell}: {line.reason}  logs in {run_dir / 'lvs_slice'}, {run_dir / 'lvs'}")
+        return 0 if line.score == line.max else 1
+    if step == "column":
         col = column.build_lab_column(cell, gds, run_dir / "column")
         print(f"column {col.describe}: {col.gds}")
-        if step == "drc":
-            res = drc.run(col.gds, col.topcell, run_dir / "drc")
-            print(f"DRC {cell}: {res.summary()}  report {res.report}")
-            return 0 if res.clean else 1
-        if step == "lvs":
-            res = lvs.run(col.flat_gds, col.cdl, col.topcell, run_dir / "lvs")
-            ok, why = cdl.check_port_order(cell_dir(cell) / f"{cell}.cdl", cell)
-            print(f"LVS {cell}: {res.summary()}; {why}  log {res.log}")
-            return 0 if res.match and ok else 1
         return 0
     if step == "pex":
+        from flindra import cdl
+        from flindra.config import cell_dir
+        hand = cdl.logical_lines((cell_dir(cell) / f"{cell}.cdl").read_text())
+        if not any(ln[:1].upper() == "M" for ln in hand):
+            raise CheckError(f"{cell} has no MOS device in its hand CDL: nothing to extract")
         for c, values in spec()["corners"].items():
             netlist = pex.extract(gds, cell, run_dir / "pex" / c, rc=values["rc"])
             print(f"PEX {cell} {c} (RC {values['rc']}): {netlist}")
@@ -59,6 +65,9 @@ def main(argv: list[str] | None = None) -> int:
     except CheckError as exc:
         print(f"ERROR: {exc}", file=sys.stderr)
         return 2
+    except Miss as exc:
+        print(f"MISS: {exc}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -17,6 +17,15 @@ The column CDL includes each cell's hand CDL and instances it once per slice. Su
 and the pass-throughs are the column's ports with the signal pins; each NWell island's body
 net (VPB) and the substrate (VNB) are internal nets.
 
+A block (build_block) places such columns side by side, column k at x = k * slice width, every
+row in one orientation across all columns and the rows alternating as in a column. It exists for
+the DRC: slices beside each other in a row, in R0 and in MX (lab_block_cells). The NWell of a
+row runs across all its slices, so a block's NWell island is a pair of rows sharing a VDD rail
+(or one row at an end) across all columns, and it must hold a tap slice in some column. The
+block's power spines stand outside the whole block. A block has no flat copy or CDL: LVS runs
+on the single lab column (flat_for_lvs, column_cdl and write raise CheckError for a block;
+write_gds writes its GDS).
+
 CLI:
     python -m flindra.column --cells fl_tap:R0,fl_schm_inv_x1:MX,fl_schm_inv_x1:R0,fl_tap:MX \
         --out DIR [--top NAME]
@@ -72,36 +81,98 @@ class Column:
     def describe(self) -> str:
         return ", ".join(f"{e.cell}:{e.orient}" for e in self.entries)
 
+    @property
+    def describe_rows(self) -> str:
+        """The rows bottom-up, each its slices left to right and its orientation, e.g.
+        "3 x 4 slices, rows bottom-up: fl_tap|fl_tap|fl_schm_inv_x1 R0; ..."."""
+        rows: list[list[str]] = [[] for _ in self.row_orients()]
+        for _k, i, e in self.placed():
+            rows[i].append(e.cell)
+        body = "; ".join(f"{'|'.join(cells)} {o}" for cells, o in zip(rows, self.row_orients()))
+        return f"{self.ncols} x {len(rows)} slices, rows bottom-up: {body}"
+
+    # -- shape of the placement (one column here; Block overrides) ------------------------------
+    @property
+    def ncols(self) -> int:
+        return 1
+
+    @property
+    def width(self) -> int:
+        """Width of the placed slices (dbu): ncols slice widths."""
+        return self.ncols * self.w
+
+    def row_orients(self) -> list[str]:
+        """Orientation of each row, bottom-up (in a column a row is one slice)."""
+        return [e.orient for e in self.entries]
+
+    def placed(self) -> list[tuple[int, int, Entry]]:
+        """(column k, row i, entry) of every placed slice."""
+        return [(0, i, e) for i, e in enumerate(self.entries)]
+
+    def single_column(self, what: str) -> None:
+        """Guard of the steps that exist for one column only (flat copy, CDL)."""
+
     # -- which rail is where --------------------------------------------------------------------
     def rails(self) -> list[tuple[int, str]]:
         """(y, net) of every rail of the column, bottom-up."""
         t = L.template()["rails"]
         out = []
-        for i, e in enumerate(self.entries):
-            bottom = t["bottom"] if e.orient == "R0" else t["top"]
-            top = t["top"] if e.orient == "R0" else t["bottom"]
+        for i, orient in enumerate(self.row_orients()):
+            bottom = t["bottom"] if orient == "R0" else t["top"]
+            top = t["top"] if orient == "R0" else t["bottom"]
             if i == 0:
                 out.append((0, bottom))
             out.append(((i + 1) * self.h, top))
         return out
 
     def nwell_islands(self) -> list[int]:
-        """Island index of each slice: NWells merge only across a shared VDD rail.
+        """Island index of each row (of each slice, in a column): NWells merge only across a
+        shared VDD rail.
 
-        The NWell is at the VDD side of a slice; slice i joins the island of slice i-1 when its
+        The NWell is at the VDD side of a slice; row i joins the island of row i-1 when its
         bottom rail is VDD (MX), i.e. when the two share that rail.
         """
         islands: list[int] = []
-        for i, e in enumerate(self.entries):
-            joins = i > 0 and e.orient == "MX"
+        for i, orient in enumerate(self.row_orients()):
+            joins = i > 0 and orient == "MX"
             islands.append(islands[-1] if joins else (islands[-1] + 1 if islands else 0))
         return islands
 
 
-def _slice_trans(i: int, orient: str, h: int) -> db.Trans:
+@dataclass
+class Block(Column):
+    """Columns of slices side by side (build_block): column k at x = k * w.
+
+    `stacks[k]` is column k bottom-up; `entries` holds every slice, column by column. Every row
+    has one orientation across all columns, so rails() and nwell_islands() are per row and hold
+    for the whole block width. No flat copy or CDL: a block is for the DRC only.
+    """
+    stacks: list[list[Entry]] = field(default_factory=list)
+
+    @property
+    def describe(self) -> str:
+        return " | ".join("[" + ", ".join(f"{e.cell}:{e.orient}" for e in stack) + "]"
+                          for stack in self.stacks)
+
+    @property
+    def ncols(self) -> int:
+        return len(self.stacks)
+
+    def row_orients(self) -> list[str]:
+        return [e.orient for e in self.stacks[0]]
+
+    def placed(self) -> list[tuple[int, int, Entry]]:
+        return [(k, i, e) for k, stack in enumerate(self.stacks) for i, e in enumerate(stack)]
+
+    def single_column(self, what: str) -> None:
+        raise CheckError(f"{what}: {self.top} is a block of {self.ncols} columns; the flat copy "
+                         "and CDL exist for one column only (LVS runs on the lab column)")
+
+
+def _slice_trans(i: int, orient: str, h: int, x: int = 0) -> db.Trans:
     if orient == "R0":
-        return db.Trans(0, i * h)
-    return db.Trans(db.Trans.M0, 0, (i + 1) * h)      # mirror about y=0, then up one slice
+        return db.Trans(x, i * h)
+    return db.Trans(db.Trans.M0, x, (i + 1) * h)      # mirror about y=0, then up one slice
 
 
 def _read_slice(path: Path) -> tuple[db.Layout, db.Cell]:
@@ -167,24 +238,7 @@ def build(cells: list[tuple[Path | str, str]], top: str = "fl_column") -> Column
                              "neighbours share a rail")
     col = db.Layout()
     col.dbu = L.dbu_um()
-    top_cell = col.create_cell(top)
-    loaded: dict[Path, db.Cell] = {}
-    for i, e in enumerate(entries):
-        key = e.gds.resolve()
-        if key not in loaded:
-            ly, src = _read_slice(e.gds)
-            if col.cell(src.name) is not None:
-                raise CheckError(f"two different slice GDS files define cell {src.name}")
-            target = col.create_cell(src.name)
-            target.copy_tree(src)
-            loaded[key] = target
-            e.labels = _pin_labels(ly, src)
-            e.ties_nwell = _ties_nwell(ly, src)
-        else:
-            first = next(x for x in entries if x.gds.resolve() == key and x.cell)
-            e.labels, e.ties_nwell = first.labels, first.ties_nwell
-        e.cell = loaded[key].name
-        top_cell.insert(db.CellInstArray(loaded[key].cell_index(), _slice_trans(i, e.orient, h)))
+    _place(col, col.create_cell(top), [(0, i, e) for i, e in enumerate(entries)], h, w)
     column = Column(top, entries, col, h, w)
     bare = untapped_islands(column)
     if bare:
@@ -194,15 +248,92 @@ def build(cells: list[tuple[Path | str, str]], top: str = "fl_column") -> Column
     return column
 
 
+def _place(ly: db.Layout, top_cell: db.Cell, placed: list[tuple[int, int, Entry]],
+           h: int, w: int) -> None:
+    """Copy each slice GDS into `ly` once and instance it at (column k, row i) in `top_cell`;
+    fills each Entry's cell, labels and ties_nwell."""
+    loaded: dict[Path, db.Cell] = {}
+    done: dict[Path, Entry] = {}
+    for k, i, e in placed:
+        key = e.gds.resolve()
+        if key not in loaded:
+            src_ly, src = _read_slice(e.gds)
+            if ly.cell(src.name) is not None:
+                raise CheckError(f"two different slice GDS files define cell {src.name}")
+            target = ly.create_cell(src.name)
+            target.copy_tree(src)
+            loaded[key] = target
+            e.labels = _pin_labels(src_ly, src)
+            e.ties_nwell = _ties_nwell(src_ly, src)
+            done[key] = e
+        else:
+            e.labels, e.ties_nwell = done[key].labels, done[key].ties_nwell
+        e.cell = loaded[key].name
+        top_cell.insert(db.CellInstArray(loaded[key].cell_index(),
+                                         _slice_trans(i, e.orient, h, k * w)))
+
+
+def build_block(stacks: list[list[tuple[Path | str, str]]], top: str = "fl_block") -> Block:
+    """Place columns side by side, column k at x = k * slice width, each a bottom-up list of
+    (slice GDS, R0|MX) as build() takes.
+
+    Refused (CheckError): no column or an empty one, columns of unequal height, a row whose
+    slices differ in orientation, rows that do not alternate, an NWell island (a pair of rows
+    sharing a VDD rail across all columns, or one row at an end) with no tap slice in any
+    column. Rails of abutting slices join; the power spines stand outside the whole block.
+    """
+    if not stacks or any(not s for s in stacks):
+        raise CheckError("a block needs at least one column of at least one slice")
+    heights = [len(s) for s in stacks]
+    if len(set(heights)) != 1:
+        raise CheckError(f"the columns of a block must have equal heights, got {heights} slices")
+    h, w = L.tpl("slice_height"), L.tpl("slice_width")
+    grid: list[list[Entry]] = []
+    for k, stack in enumerate(stacks):
+        column = []
+        for gds, orient in stack:
+            if orient not in ORIENTATIONS:
+                raise CheckError(f"column {k}: orientation {orient!r}: want one of {ORIENTATIONS}")
+            column.append(Entry(Path(gds), orient))
+        grid.append(column)
+    for i in range(heights[0]):
+        row = [grid[k][i].orient for k in range(len(grid))]
+        if len(set(row)) != 1:
+            raise CheckError(f"row {i} mixes orientations {row}: every slice of a row must have "
+                             "the row's orientation (the rails and NWell run along the row)")
+    rows = [e.orient for e in grid[0]]
+    for a, b in zip(rows, rows[1:]):
+        if a == b:
+            raise CheckError("row orientations must alternate (R0, MX, R0, ...) so that "
+                             "neighbouring rows share a rail")
+    ly = db.Layout()
+    ly.dbu = L.dbu_um()
+    placed = [(k, i, e) for k, column in enumerate(grid) for i, e in enumerate(column)]
+    _place(ly, ly.create_cell(top), placed, h, w)
+    block = Block(top, [e for _k, _i, e in placed], ly, h, w, stacks=grid)
+    bare = untapped_islands(block)
+    if bare:
+        islands = block.nwell_islands()
+        named = ", ".join(
+            f"{n} (rows {', '.join(str(i) for i, x in enumerate(islands) if x == n)})" for n in bare)
+        raise CheckError(f"NWell island(s) {named} of the block hold no tap slice in any column "
+                         "(tap policy, docs/template.md)")
+    power_spines(block)
+    return block
+
+
 def untapped_islands(column: Column) -> list[int]:
-    """NWell islands of the column that no slice ties (no ntap1 label in any of its slices)."""
+    """NWell islands that no slice ties (no ntap1 label in any of its slices, in any column)."""
     islands = column.nwell_islands()
-    tied = {islands[i] for i, e in enumerate(column.entries) if e.ties_nwell}
+    tied = {islands[i] for _k, i, e in column.placed() if e.ties_nwell}
     return sorted(set(islands) - tied)
 
 
 def passthrough_problems(column: Column) -> list[str]:
     """Each pass-through must be one Metal2 piece along the whole column, touching no other.
+
+    In a block this holds for each column's tracks (x + k * slice width); its problems start
+    with "column k: ".
 
     LVS cannot see this: a pass-through carries no device in a column, so a moved, cut or
     joined track leaves only floating nets, which the kit's LVS purges (docs/template.md).
@@ -211,14 +342,18 @@ def passthrough_problems(column: Column) -> list[str]:
     li = ly.find_layer(*L.layer("Metal2"))
     m2 = db.Region(ly.cell(column.top).begin_shapes_rec(li)).merged() if li is not None else db.Region()
     pw = L.um(L.template()["passthrough"]["width"])
-    height = len(column.entries) * column.h
+    height = len(column.row_orients()) * column.h
     problems = []
-    for name, x in L.passthrough_tracks().items():
-        want = db.Region(db.Box(x - pw // 2, 0, x + pw // 2, height))
-        pieces = m2.interacting(want)
-        if pieces.count() != 1 or not (pieces ^ want).is_empty():
-            problems.append(f"{name}: Metal2 at x {x * L.dbu_um():.2f} um is not one track "
-                            f"over y 0..{height * L.dbu_um():.2f} um ({pieces.count()} pieces)")
+    for k in range(column.ncols):
+        where = f"column {k}: " if isinstance(column, Block) else ""
+        for name, xt in L.passthrough_tracks().items():
+            x = xt + k * column.w
+            want = db.Region(db.Box(x - pw // 2, 0, x + pw // 2, height))
+            pieces = m2.interacting(want)
+            if pieces.count() != 1 or not (pieces ^ want).is_empty():
+                problems.append(f"{where}{name}: Metal2 at x {x * L.dbu_um():.2f} um is not one "
+                                f"track over y 0..{height * L.dbu_um():.2f} um "
+                                f"({pieces.count()} pieces)")
     return problems
 
 
@@ -229,12 +364,14 @@ def power_spines(column: Column) -> None:
     so without a connection each rail is a net of its own. A spine runs beside the column,
     the bottom-rail net of R0 (VSS) on the left, the top-rail net (VDD) on the right, as wide
     as a rail and M1.e (the wide-metal space) clear of the slice edge, with a stub to each of
-    its rails; the other net's rail ends face it across that space.
+    its rails; the other net's rail ends face it across that space. In a block the spines
+    stand left of column 0 and right of the last column (a row's rails run across the block).
     """
     t = L.template()["rails"]
     half = L.on_grid(L.tpl("rail_width") // 2, "half rail")
     wid, gap = L.tpl("rail_width"), L.rule("M1_e")
-    sides = {t["bottom"]: (-gap - wid, -gap, 0), t["top"]: (column.w + gap, column.w + gap + wid, column.w)}
+    right = column.width
+    sides = {t["bottom"]: (-gap - wid, -gap, 0), t["top"]: (right + gap, right + gap + wid, right)}
     li = column.layout.layer(*L.layer("Metal1"))
     shapes = column.layout.cell(column.top).shapes(li)
     for net, (x0, x1, edge) in sides.items():
@@ -257,7 +394,9 @@ def signal_pins(cell: str, labels: list[str]) -> list[str]:
 
 
 def flat_for_lvs(column: Column) -> db.Layout:
-    """A flattened copy of the column with column-level labels only (see the module doc)."""
+    """A flattened copy of the column with column-level labels only (see the module doc).
+    CheckError for a block."""
+    column.single_column("flat_for_lvs")
     ly = db.Layout()
     ly.assign(column.layout)
     top = ly.cell(column.top)
@@ -299,7 +438,9 @@ def _cell_cdl(cell: str) -> Path:
 
 
 def column_cdl(column: Column) -> str:
-    """The column CDL: the cells' hand CDL texts and a top subckt instancing them."""
+    """The column CDL: the cells' hand CDL texts and a top subckt instancing them.
+    CheckError for a block."""
+    column.single_column("column_cdl")
     texts, pins_of = [], {}
     for cell in dict.fromkeys(e.cell for e in column.entries):
         text = _cell_cdl(cell).read_text()
@@ -336,7 +477,9 @@ def column_cdl(column: Column) -> str:
 
 
 def write(column: Column, out_dir: Path | str) -> dict[str, Path]:
-    """Write NAME.gds, NAME_flat.gds (for LVS) and NAME.cdl into out_dir."""
+    """Write NAME.gds, NAME_flat.gds (for LVS) and NAME.cdl into out_dir (a column only: a
+    block has no flat copy or CDL, see write_gds)."""
+    column.single_column("write")
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     paths = {
@@ -349,6 +492,16 @@ def write(column: Column, out_dir: Path | str) -> dict[str, Path]:
     paths["cdl"].write_text(column_cdl(column))
     column.gds, column.flat_gds, column.cdl = paths["gds"], paths["flat"], paths["cdl"]
     return paths
+
+
+def write_gds(column: Column, out_dir: Path | str) -> Path:
+    """Write NAME.gds only (a column or a block) into out_dir; sets column.gds."""
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{column.top}.gds"
+    column.layout.write(str(path))
+    column.gds = path
+    return path
 
 
 TAP_CELL = "fl_tap"
@@ -370,6 +523,40 @@ def build_lab_column(cell: str, cell_gds: Path | str, out_dir: Path | str,
     col = build([(gds[c], o) for c, o in lab_column_cells(cell)], top=top or f"{cell}_column")
     write(col, out)
     return col
+
+
+def lab_block_cells(cell: str) -> list[list[tuple[str, str]]]:
+    """The block a lab cell is checked in by the DRC: three columns C1, C1, C2, left to right.
+
+    C1 = [fl_tap R0, cell MX, cell R0, fl_tap MX] (= lab_column_cells) and
+    C2 = [cell R0, fl_tap MX, fl_tap R0, cell MX], bottom-up. The rows, left to right, are
+        row 0 (R0): T | T | S
+        row 1 (MX): S | S | T
+        row 2 (R0): S | S | T
+        row 3 (MX): T | T | S
+    so the cell stands beside the cell (rows 1, 2), left of a tap (rows 1, 2) and right of a
+    tap (rows 0, 3), and a tap beside a tap (rows 0, 3), each in R0 and in MX. Rows 0-1 and
+    2-3 share a VDD rail: the two NWell islands, each with taps (C1's in rows 0 and 3, C2's in
+    rows 1 and 2). The cell also stands at both outer edges of the block, facing the power
+    spines (column 0, rows 1-2; column 2, rows 0 and 3), as it does in the column.
+    """
+    c1 = lab_column_cells(cell)
+    c2 = [(cell, "R0"), (TAP_CELL, "MX"), (TAP_CELL, "R0"), (cell, "MX")]
+    return [c1, list(c1), c2]
+
+
+def build_lab_block(cell: str, cell_gds: Path | str, out_dir: Path | str,
+                    top: str | None = None) -> Block:
+    """Build the lab block (lab_block_cells) around a (student's) slice GDS and write
+    out_dir/<top>.gds (default top: <cell>_block); the tap slice is drawn by its own generator
+    into out_dir/cells. Returns the Block with .gds set, for the kit DRC."""
+    out = Path(out_dir)
+    tap = generate_cell(TAP_CELL, out / "cells")
+    gds = {TAP_CELL: tap, cell: Path(cell_gds)}
+    blk = build_block([[(gds[c], o) for c, o in stack] for stack in lab_block_cells(cell)],
+                      top=top or f"{cell}_block")
+    write_gds(blk, out)
+    return blk
 
 
 def generate_cell(cell: str, out_dir: Path | str, script: Path | None = None) -> Path:

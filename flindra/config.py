@@ -23,7 +23,14 @@ KIT_NAME = "ihp-sg13g2"
 
 
 class CheckError(RuntimeError):
-    """A check that could not run or could not decide. Never a pass."""
+    """A check that could not run or could not decide: a tool, a file, a report section, an
+    unparsed line. Never a pass; the grader prints ERROR and exits non-zero."""
+
+
+class Miss(Exception):
+    """The check ran and the submitted layout fails it, for a reason a student can act on (a
+    pin label on the wrong net, an output that never switches, a script that crashes). The
+    grader prints `miss` with this reason, scores nothing for the check and exits 0."""
 
 
 def pdk_root() -> Path:

@@ -2,10 +2,20 @@
 scores it per check: DRC, LVS, extracted behaviour, template fit.
 
 Each check is all-or-nothing: full marks when every item of it passes, nothing otherwise, with the
-failing items as the reason. A check that cannot run (missing tool or file, crash, time-out,
-unparsed or undecided report) prints ERROR with the cause and scores nothing, and the grader's
-exit code is then non-zero. A student's wrong layout is a score, not an error: the exit code is 0
-when every check ran, whatever the marks.
+failing items as the reason.
+
+Two outcomes score nothing, and they are kept apart so that a course can tell a broken submission
+from a broken grader:
+- `miss` (flindra.config.Miss, or a check's own verdict): the submission is at fault, and the
+  reason says what to change. A script that exits non-zero, runs over its limit, writes no GDS or
+  a GDS KLayout cannot read; a GDS without one top cell of the lab's name; a pin label missing,
+  split or sharing a net with another pin; an output that never switches; a body on a wrong net;
+  markers, mismatches and limits missed. The exit code stays 0.
+- `ERROR` (flindra.config.CheckError): the grader could not run or decide: a tool or kit file
+  missing, a report or report section missing or garbled, an unparsed line, a bench that did not
+  apply the spec, ramp and DC methods that disagree. The exit code is then non-zero.
+A crash of the grader itself (any other exception) is not caught: Python's traceback and a
+non-zero exit.
 """
 from __future__ import annotations
 
@@ -17,13 +27,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from flindra import cdl, column, drc, lvs, pex, sim, template
-from flindra.config import REPO, RUNS, CheckError, cell_dir, spec
+import klayout.db as db
+
+from flindra import cdl, column, drc, lvs, pex, pins, sim, template
+from flindra.config import REPO, RUNS, CheckError, Miss, cell_dir, spec
 
 # Script contract (README "Writing a lab script"): run as `python SCRIPT --out FILE.gds` in its
 # own run folder; writes one GDS whose single top cell is the lab's cell. A student's script is
-# stopped after this long (a guard against a script that never ends); that is an ERROR.
+# stopped after this long (a guard against a script that never ends); that is a miss.
 SCRIPT_TIMEOUT_S = 300
+CHECKS = ("DRC", "LVS", "BEHAVIOUR", "TEMPLATE")
 
 
 @dataclass
@@ -45,7 +58,10 @@ def reference_script(cell: str) -> Path:
 
 
 def build_cell(script: Path, cell: str, run_dir: Path) -> Path:
-    """Run a generator script; return its GDS. CheckError if it fails or writes nothing."""
+    """Run a generator script; return its GDS.
+
+    CheckError if the script file is missing (the grader was pointed at nothing); Miss if the
+    script fails, runs over SCRIPT_TIMEOUT_S, or writes no GDS or one that KLayout cannot read."""
     script = Path(script).resolve()
     if not script.is_file():
         raise CheckError(f"script missing: {script}")
@@ -62,30 +78,61 @@ def build_cell(script: Path, cell: str, run_dir: Path) -> Path:
             cwd=run_dir, capture_output=True, text=True, timeout=SCRIPT_TIMEOUT_S, env=env,
         )
     except subprocess.TimeoutExpired as exc:
-        raise CheckError(f"{script.name} ran over {SCRIPT_TIMEOUT_S} s") from exc
+        raise Miss(f"{script.name} ran over {SCRIPT_TIMEOUT_S} s and was stopped") from exc
     (run_dir / "script.out").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         tail = (proc.stderr.strip().splitlines() or ["(no output)"])[-1]
-        raise CheckError(f"{script.name} exited {proc.returncode}: {tail}")
+        raise Miss(f"{script.name} exited {proc.returncode}: {tail}")
     if not out.is_file() or out.stat().st_size == 0:
-        raise CheckError(f"{script.name} wrote no GDS at {out.name}")
+        raise Miss(f"{script.name} wrote no GDS at the --out path ({out.name})")
+    try:
+        db.Layout().read(str(out))
+    except RuntimeError as exc:
+        raise Miss(f"{script.name} wrote a GDS that KLayout cannot read: {exc}") from exc
     return out
 
 
-def _check_drc(col: column.Column, run_dir: Path, marks: int) -> CheckLine:
-    res = drc.run(col.gds, col.topcell, run_dir / "drc")
-    return CheckLine("DRC", marks if res.clean else 0, marks, f"{res.summary()} (column {col.describe})")
+def slice_fault(cell_gds: Path, cell: str) -> str | None:
+    """The contract's frame of a slice GDS: one top cell named as the lab's cell, in the kit's
+    database unit. None if it holds, else the reason (DRC, LVS and BEHAVIOUR then miss: the
+    column and the extraction need that frame; TEMPLATE judges the slice item by item)."""
+    ly = db.Layout()
+    ly.read(str(cell_gds))
+    tops = [c.name for c in ly.top_cells()]
+    if tops != [cell]:
+        return f"the GDS holds top cell(s) {tops}: want exactly one, named {cell}"
+    if abs(ly.dbu - spec()["kit"]["dbu_um"]) > 1e-12:
+        return f"the GDS's database unit is {ly.dbu} um: want {spec()['kit']['dbu_um']} um"
+    return None
 
 
-def _check_lvs(col: column.Column, cell: str, run_dir: Path, marks: int) -> CheckLine:
+def _check_drc(cell: str, cell_gds: Path, run_dir: Path, marks: int) -> CheckLine:
+    """The kit DRC on the lab block: the slice in the lab column and beside other slices in rows,
+    R0 and MX (flindra/column.py lab_block_cells)."""
+    block = column.build_lab_block(cell, cell_gds, run_dir / "block")
+    res = drc.run(block.gds, block.topcell, run_dir / "drc")
+    return CheckLine("DRC", marks if res.clean else 0, marks,
+                     f"{res.summary()} (block of {block.describe_rows})")
+
+
+def _check_lvs(cell: str, cell_gds: Path, run_dir: Path, marks: int) -> CheckLine:
+    """The kit LVS twice (the slice alone with its own labels; the lab column, built and written
+    into run_dir/column) and the port order."""
+    col = column.build_lab_column(cell, cell_gds, run_dir / "column")
+    gds, netlist, top = lvs.slice_for_lvs(cell_gds, cell, run_dir / "lvs_slice" / "in")
+    alone = lvs.run(gds, netlist, top, run_dir / "lvs_slice")
     res = lvs.run(col.flat_gds, col.cdl, col.topcell, run_dir / "lvs")
     order_ok, order_reason = cdl.check_port_order(cell_dir(cell) / f"{cell}.cdl", cell)
-    ok = res.match and order_ok
-    return CheckLine("LVS", marks if ok else 0, marks, f"{res.summary()}; {order_reason}")
+    ok = alone.match and res.match and order_ok
+    return CheckLine("LVS", marks if ok else 0, marks,
+                     f"slice with its labels: {alone.summary()}; column: {res.summary()}; {order_reason}")
 
 
 def _check_behaviour(cell_gds: Path, lab: dict, run_dir: Path, marks: int) -> CheckLine:
     cell = lab["cell"]
+    label_faults = pins.problems(cell_gds, cell)
+    if label_faults:
+        return CheckLine("BEHAVIOUR", 0, marks, "pin labels: " + "; ".join(label_faults))
     results = {}
     for corner, c in spec()["corners"].items():
         netlist = pex.extract(cell_gds, cell, run_dir / "pex" / corner, rc=c["rc"])
@@ -123,35 +170,37 @@ def grade(lab_name: str, script: Path | None = None, run_root: Path | None = Non
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
 
-    lines: list[CheckLine] = []
-    try:
-        cell_gds = build_cell(script, cell, run_dir / "build")
-    except CheckError as exc:
-        for name in ("DRC", "LVS", "BEHAVIOUR", "TEMPLATE"):
-            lines.append(CheckLine(name, 0, marks[name.lower()], f"cannot run: {exc}", error=True))
-        return 1, lines
-
     def guarded(name: str, fn, *args) -> CheckLine:
         try:
             return fn(*args)
+        except Miss as exc:
+            return CheckLine(name, 0, marks[name.lower()], str(exc))
         except CheckError as exc:
             return CheckLine(name, 0, marks[name.lower()], str(exc), error=True)
 
+    def all_lines(reason: str, error: bool) -> list[CheckLine]:
+        return [CheckLine(n, 0, marks[n.lower()], reason, error=error) for n in CHECKS]
+
     try:
-        col = column.build_lab_column(cell, cell_gds, run_dir / "column")
+        cell_gds = build_cell(script, cell, run_dir / "build")
+    except Miss as exc:
+        return 0, all_lines(f"no layout: {exc}", error=False)
     except CheckError as exc:
-        col = None
-        col_error = exc
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        if col is not None:
-            f_drc = pool.submit(guarded, "DRC", _check_drc, col, run_dir, marks["drc"])
-            f_lvs = pool.submit(guarded, "LVS", _check_lvs, col, cell, run_dir, marks["lvs"])
-        f_beh = pool.submit(guarded, "BEHAVIOUR", _check_behaviour, cell_gds, lab, run_dir, marks["behaviour"])
-        if col is not None:
-            lines += [f_drc.result(), f_lvs.result()]
-        else:
-            lines += [CheckLine(n, 0, marks[n.lower()], f"column: {col_error}", error=True) for n in ("DRC", "LVS")]
-        lines.append(f_beh.result())
+        return 1, all_lines(f"cannot run: {exc}", error=True)
+
+    fault = slice_fault(cell_gds, cell)
+    if fault is not None:
+        lines = [CheckLine(n, 0, marks[n.lower()], fault) for n in CHECKS[:3]]
+    else:
+        # the three kit-tool checks side by side, each in run folders of its own
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            futures = [
+                pool.submit(guarded, "DRC", _check_drc, cell, cell_gds, run_dir, marks["drc"]),
+                pool.submit(guarded, "LVS", _check_lvs, cell, cell_gds, run_dir, marks["lvs"]),
+                pool.submit(guarded, "BEHAVIOUR", _check_behaviour, cell_gds, lab, run_dir,
+                            marks["behaviour"]),
+            ]
+            lines = [f.result() for f in futures]
     lines.append(guarded("TEMPLATE", _check_template, cell_gds, cell, marks["template"]))
     return (1 if any(line.error for line in lines) else 0), lines
 

@@ -81,6 +81,14 @@ def rule(key: str) -> int:
     return um(config.rule(key))
 
 
+def rule_name(key: str) -> str:
+    """The kit's name of a rule-table entry (its `rule:`), e.g. 'Act.b' for Act_b."""
+    table = config.rules()
+    if key not in table:
+        raise CheckError(f"rule table has no entry {key!r}")
+    return str(table[key]["rule"])
+
+
 def rule_area(key: str) -> float:
     """A rule-table area (um2) in dbu2."""
     return config.rule(key) / (dbu_um() ** 2)
@@ -93,6 +101,20 @@ def template() -> dict:
 def tpl(key: str) -> int:
     """A template length (spec.yaml template.<key>) in dbu."""
     return um(template()[key])
+
+
+def read_gds(path: Path | str, what: str = "slice GDS") -> db.Layout:
+    """Read a GDS into a new layout; CheckError if the file is missing or KLayout cannot read
+    it (a file that cannot be read is never a pass)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{what} missing: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as exc:          # KLayout's readers raise RuntimeError with their message
+        raise CheckError(f"{what} unreadable: {path}: {exc}") from exc
+    return layout
 
 
 # ----------------------------------------------------------------------------------------------

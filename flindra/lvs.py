@@ -2,19 +2,41 @@
 
 run_lvs.py exits 0 on a mismatch, so the verdict is read from the comparison log that the kit
 deck writes: exactly one of its two verdict lines must be there. A log with neither (or both),
-or no log at all, is a CheckError: undecided is never a pass.
+or no log at all, is a CheckError: undecided is never a pass. The error messages of the
+comparison (e.g. "Port mismatch '$3' vs. 'VSS'") are read from the LVS database beside the log
+and put into the result's summary.
+
+Two LVS runs judge a lab slice:
+- the slice alone, with its own labels (`slice_for_lvs`): the kit deck runs in strict port mode
+  (a schematic port's net must carry a label of the port's name in the layout), so a pin label on
+  the wrong net loses LVS. The slice has no taps, so its body pins VPB (the NWell) and VNB (the
+  substrate) carry no label; a wrapper cell and a wrapper subckt make them internal nets, which
+  the comparison still matches by what they connect (every PMOS body on one NWell net, every
+  NMOS body on the substrate);
+- the column (flindra/column.py): the slices abutted, the rails joined, the taps tying each
+  NWell island.
 """
 from __future__ import annotations
 
+import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from flindra.config import CheckError, kit_lvs_runner
+import klayout.db as db
+
+from flindra import config
+from flindra.cdl import subckt_ports
+from flindra.layout import read_gds
+from flindra.config import CheckError, Miss, kit_lvs_runner
 
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "ERROR : Netlists don't match"
+
+
+BODY_PINS = ("VPB", "VNB")
+SLICE_SUFFIX = "_slice"
 
 
 @dataclass
@@ -22,9 +44,41 @@ class LvsResult:
     log: Path
     match: bool
     extracted: Path | None
+    messages: list[str] = field(default_factory=list)   # the comparison's error messages
 
     def summary(self) -> str:
-        return "netlists match" if self.match else "netlists don't match"
+        if self.match:
+            return "netlists match"
+        if not self.messages:
+            return "netlists don't match"
+        shown = [explain(m) for m in self.messages[:4]]
+        more = len(self.messages) - len(shown)
+        return "netlists don't match: " + "; ".join(shown) + (f"; {more} more" if more > 0 else "")
+
+
+_PORT = re.compile(r"^Port mismatch '([^']*)' vs\. '([^']*)'$")
+
+
+def explain(message: str) -> str:
+    """A comparison message in the words of the layout: which port, which label."""
+    m = _PORT.match(message)
+    if not m:
+        return message
+    layout, port = m.group(1), m.group(2)
+    if layout.startswith("$"):
+        return f"port {port}: the layout net that LVS pairs with it has no label"
+    return f"port {port}: the layout net that LVS pairs with it is labelled {layout}"
+
+
+def read_messages(lvsdb: Path) -> list[str]:
+    """The error messages (M(E B('...'))) of a KLayout LVS database, in file order."""
+    lvsdb = Path(lvsdb)
+    if not lvsdb.is_file():
+        return []
+    out = []
+    for m in re.finditer(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", lvsdb.read_text(errors="replace")):
+        out.append(re.sub(r"\\(.)", r"\1", m.group(1)))
+    return out
 
 
 def run(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> LvsResult:
@@ -45,8 +99,9 @@ def run(gds: Path, netlist: Path, topcell: str, run_dir: Path) -> LvsResult:
         subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT)
     log = run_dir / f"{gds.stem}.log"
     extracted = run_dir / f"{gds.stem}_extracted.cir"
-    return LvsResult(log=log, match=read_verdict(log),
-                     extracted=extracted if extracted.is_file() else None)
+    match = read_verdict(log)
+    return LvsResult(log=log, match=match, extracted=extracted if extracted.is_file() else None,
+                     messages=[] if match else read_messages(run_dir / f"{gds.stem}.lvsdb"))
 
 
 def read_verdict(log: Path) -> bool:
@@ -60,3 +115,41 @@ def read_verdict(log: Path) -> bool:
             f"LVS log {log.name} has {'both' if has_match else 'neither'} verdict line(s)"
         )
     return has_match
+
+
+def slice_for_lvs(cell_gds: Path, cell: str, out_dir: Path) -> tuple[Path, Path, str]:
+    """The slice alone for LVS, with its own labels: (GDS, CDL, top cell).
+
+    The GDS holds a wrapper cell `<cell>_slice` with the slice flattened into it, every label as
+    drawn. The CDL is the cell's hand CDL and a wrapper subckt whose ports are the cell's pins
+    without the bodies, in spec.yaml order, instancing the cell by its pin names with its bodies
+    on the internal nets VPB_body and VNB_body. A slice GDS without a top cell of the lab's name is the
+    student's fault (Miss); a missing file or hand CDL is a CheckError.
+    """
+    out_dir = Path(out_dir)
+    ly = read_gds(cell_gds)
+    hand = config.cell_dir(cell) / f"{cell}.cdl"
+    if not hand.is_file():
+        raise CheckError(f"hand CDL missing for {cell}: {hand}")
+    tops = [c.name for c in ly.top_cells()]
+    if tops != [cell]:
+        raise Miss(f"the slice's top cells are {tops}: want exactly one, named {cell}")
+    top = f"{cell}{SLICE_SUFFIX}"
+    if ly.has_cell(top):
+        raise Miss(f"the slice GDS holds a cell named {top}: rename it")
+    wrapper = ly.create_cell(top)
+    wrapper.insert(db.CellInstArray(ly.cell(cell).cell_index(), db.Trans()))
+    wrapper.flatten(-1, True)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{top}.gds"
+    ly.write(str(gds))
+    ports = [p for p in config.spec()["cells"][cell]["pins"] if p not in BODY_PINS]
+    # the instance's nets by the hand CDL's pin names, in the order it declares them (that order
+    # is held to spec.yaml by the port-order check, flindra/cdl.py)
+    nets = [f"{p}_body" if p in BODY_PINS else p for p in subckt_ports(hand, cell)]
+    cdl = out_dir / f"{top}.cdl"
+    cdl.write_text(
+        f"* {cell} alone for LVS: the hand CDL and a wrapper whose body pins are internal nets\n"
+        + hand.read_text().rstrip() + "\n\n"
+        + f".SUBCKT {top} {' '.join(ports)}\nX0 {' '.join(nets)} {cell}\n.ENDS\n")
+    return gds, cdl, top

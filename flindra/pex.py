@@ -1,7 +1,7 @@
 """Parasitic extraction of one cell: KLayout flattens, Magic extracts devices, R and C.
 
     extract(gds, topcell, run_dir) -> Path of an ngspice-ready netlist (.subckt topcell ...)
-    python -m flindra.pex GDS TOPCELL RUNDIR
+    python -m flindra.pex GDS TOPCELL RUNDIR     (exit 1: a fault of the layout, 2: an error)
 
 Steps, each in run_dir: (1) KLayout copies the top cell's tree into a fresh layout, flattens it and
 writes `<top>.flat.gds` (Magic's own flatten made extresist crash); it also finds one point in
@@ -23,8 +23,12 @@ resistance between a device and its tap carries no DC current, so it does not mo
 (tests/test_30_sim.py extracts the slice abutted to the tap slice: the same DC thresholds).
 A cell that ties its bodies itself keeps them on VDD/VSS; a half-tied kind is an error.
 
-Any failure (tool missing, Magic error, empty or garbled netlist, no MOS device, a body on a
-wrong net, shorted ports) raises CheckError.
+A fault of the layout raises Miss, with a reason a student can act on: no top cell of the name,
+an empty cell, no MOS gate, a pin label missing or standing on another label, two pin labels on one
+net (Magic: "Ports ... are electrically shorted"), a pin's label on unconnected parts, a body on a
+wrong net, some bodies tied in the cell and others not. What cannot run or decide raises
+CheckError: a missing tool or file, an unreadable GDS, a Magic run that did not finish, an empty or
+garbled netlist, device counts that differ between Magic's runs.
 """
 from __future__ import annotations
 
@@ -36,7 +40,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from flindra.config import REPO, CheckError, kit_magicrc, spec, tool
+from flindra.config import REPO, CheckError, Miss, kit_magicrc, spec, tool
 
 EXTRACT_TCL = REPO / "magic" / "extract.tcl"
 
@@ -226,13 +230,14 @@ def canonical_netlist(text: str) -> str:
 def check_bodies(sub: Subckt) -> None:
     """Every MOS body ends where a tapped column puts it: PMOS on VPB/VDD, NMOS on VNB/VSS."""
     if not sub.mos:
-        raise CheckError(f"no MOS devices found in {sub.name}")
+        raise Miss(f"no MOS devices found in {sub.name}")
     for dev in sub.mos:
         body_name, _, supply = BODY_OF[dev.kind]
         base = net_base(dev.nodes[3])
         if base not in (body_name, supply):
-            raise CheckError(f"{sub.name}: body of {dev.name} ({dev.model}) is on {dev.nodes[3]}, "
-                             f"not {body_name} or {supply}")
+            raise Miss(f"{sub.name}: the body of {dev.name} ({dev.model}) is on net {base}, not "
+                       f"{body_name} or {supply}: a {dev.kind.upper()} body belongs to the "
+                       f"{'NWell' if dev.kind == 'pmos' else 'substrate'}, tied by the column's taps")
         if base not in sub.ports:
             raise CheckError(f"{sub.name}: body net {base} of {dev.name} is not a port")
 
@@ -264,23 +269,19 @@ def flatten(gds: Path, topcell: str, out: Path) -> tuple[list[str], list[tuple[s
     body requests, one per MOS gate: (body name, Magic well type, supply, x um, y um)."""
     import klayout.db as kdb
 
+    from flindra.layout import read_gds
+
     gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"GDS missing: {gds}")
-    src = kdb.Layout()
-    try:
-        src.read(str(gds))
-    except Exception as exc:  # klayout raises RuntimeError with the reader's message
-        raise CheckError(f"KLayout cannot read {gds}: {exc}") from exc
+    src = read_gds(gds, "GDS")
     if not src.has_cell(topcell):
-        raise CheckError(f"{gds.name} has no cell {topcell}")
+        raise Miss(f"{gds.name} has no cell {topcell}: the top cell must be named {topcell}")
     lay = kdb.Layout()
     lay.dbu = src.dbu
     top = lay.create_cell(topcell)
     top.copy_tree(src.cell(topcell))
     top.flatten(True)
     if top.bbox().empty():
-        raise CheckError(f"{topcell} in {gds.name} is empty")
+        raise Miss(f"{topcell} in {gds.name} is empty: nothing to extract")
     lay.write(str(out))
 
     gl = _magic_gds_layers()
@@ -305,7 +306,7 @@ def flatten(gds: Path, topcell: str, out: Path) -> tuple[list[str], list[tuple[s
             else:
                 raise CheckError(f"no grid point inside the gate at {box} of {topcell}")
     if not requests:
-        raise CheckError(f"no MOS gate (Activ and GatPoly) in {topcell}")
+        raise Miss(f"no MOS gate in {topcell}: no GatPoly crosses Activ anywhere")
 
     cells = spec().get("cells") or {}
     if topcell in cells:
@@ -315,7 +316,7 @@ def flatten(gds: Path, topcell: str, out: Path) -> tuple[list[str], list[tuple[s
         texts = [s.text_string for s in top.shapes(li).each() if s.is_text()] if li is not None else []
         pins = sorted({t for t in texts if t not in BODY_NAMES})
     if not pins:
-        raise CheckError(f"no pin labels for {topcell}")
+        raise Miss(f"no pin labels in {topcell}: label each pin on Metal1 (Metal1.text)")
     return pins, requests
 
 
@@ -377,15 +378,16 @@ def bodies_to_name(probe: Subckt) -> set[str]:
     All bodies of a kind on its supply: tied in the cell, nothing to name. None on it: name
     them. Some on it and some not: a half-tapped cell, which no bench could tie correctly."""
     if not probe.mos:
-        raise CheckError(f"no MOS devices found in {probe.name}")
+        raise Miss(f"no MOS devices found in {probe.name}")
     kinds = set()
     for kind, (name, _, supply) in BODY_OF.items():
         nets = {net_base(d.nodes[3]) for d in probe.mos if d.kind == kind}
         if not nets or nets == {supply}:
             continue
         if supply in nets:
-            raise CheckError(f"{probe.name}: some {kind} bodies are tied to {supply} in the cell and "
-                             f"others are not ({', '.join(sorted(nets))})")
+            raise Miss(f"{probe.name}: some {kind} bodies are tied to {supply} in the cell and "
+                       f"others are not ({', '.join(sorted(nets))}): the slice is tapless, its "
+                       "bodies are tied by the column's tap slices only")
         kinds.add(kind)
     return kinds
 
@@ -423,16 +425,25 @@ def extract(gds: Path, topcell: str, run_dir: Path, rc: str = "nominal") -> Path
 
 
 def _check_magic_log(text: str, log: Path) -> None:
+    """Read a Magic run's output. extract.tcl prints FLINDRA-MAGIC-MISS for a fault of the layout
+    (a pin label missing, on another label, a body on a wrong net) and FLINDRA-MAGIC-ERROR for
+    what it could not do; Magic's own messages about shorted ports and split labels are faults
+    of the layout too."""
+    misses = [ln for ln in text.splitlines() if ln.startswith("FLINDRA-MAGIC-MISS")]
+    if misses:
+        raise Miss(f"Magic: {misses[0][len('FLINDRA-MAGIC-MISS '):]}")
     errors = [ln for ln in text.splitlines() if ln.startswith("FLINDRA-MAGIC-ERROR")]
     if errors:
         raise CheckError(f"Magic: {errors[0][len('FLINDRA-MAGIC-ERROR '):]} (log {log})")
     if not any(ln.startswith("FLINDRA-MAGIC-DONE") for ln in text.splitlines()):
         tail = [ln for ln in text.splitlines() if ln.strip()][-3:]
         raise CheckError(f"Magic did not finish the extraction (log {log}): {' | '.join(tail)}")
-    shorted = sorted({m.group(0) for m in
-                      re.finditer(r'Ports "[^"]+" and "[^"]+" are electrically shorted', text)})
+    shorted = sorted({(m.group(1), m.group(2)) for m in
+                      re.finditer(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted', text)})
     if shorted:
-        raise CheckError(f"Magic: {'; '.join(shorted)} (log {log})")
+        pairs = "; ".join(f"{a} and {b}" for a, b in shorted)
+        raise Miss(f"Magic finds pin labels on one net ({pairs}): each pin needs a net of its "
+                   "own (Magic reads Metal1, Metal1.pin and the Metal1 text purpose as metal)")
     # Same label on unconnected nodes: fine for the body labels (one per well island, all tied
     # by the taps), a merged-by-name netlist otherwise.
     split = set()
@@ -440,8 +451,8 @@ def _check_magic_log(text: str, log: Path) -> None:
         if m.group(1) not in BODY_NAMES:
             split.add(m.group(1))
     if split:
-        raise CheckError(f"Magic: net(s) {', '.join(sorted(split))} are split into unconnected "
-                         f"parts (log {log})")
+        raise Miss(f"Magic: the label(s) {', '.join(sorted(split))} stand on unconnected parts: "
+                   "a pin's labels must all stand on one connected net")
 
 
 def _write_summary(path: Path, gds: Path, topcell: str, netlist: Path, sub: Subckt, bodies) -> None:
@@ -466,9 +477,12 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         netlist = extract(Path(argv[0]), argv[1], Path(argv[2]))
+    except Miss as exc:
+        print(f"MISS: {exc}", file=sys.stderr)
+        return 1
     except CheckError as exc:
         print(f"ERROR: {exc}", file=sys.stderr)
-        return 1
+        return 2
     print(netlist)
     return 0
 

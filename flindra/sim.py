@@ -10,8 +10,10 @@
 Corners (model section, VDD, temperature) and bench settings come from spec.yaml only; the model
 section must be a .LIB section of the kit's cornerMOSlv.lib. Each measure() renders its bench into
 its own run folder with a copy of the kit's .spiceinit and runs `ngspice -b` there with
-PDK=ihp-sg13g2 and one thread. A failed run, a missing, unparsable or NaN value, an output that
-never switched, or a bench that applied other values than the spec raises CheckError.
+PDK=ihp-sg13g2 and one thread. An output that never switched cleanly is the circuit's fault and
+raises Miss (the grader scores it as a miss with the measured levels as the reason). A failed run,
+a missing, unparsable or NaN value, a threshold outside the bench's own consistency, or a bench
+that applied other values than the spec raises CheckError.
 
 judge(), agreement() and worst() are pure: numbers in, verdict out.
 """
@@ -28,8 +30,8 @@ from pathlib import Path
 from typing import NamedTuple
 
 from flindra import pex
-from flindra.config import (RUNS, REPO, CheckError, kit_mos_corner_lib, kit_spiceinit, pdk_root,
-                            spec, tool)
+from flindra.config import (RUNS, REPO, CheckError, Miss, kit_mos_corner_lib, kit_spiceinit,
+                            pdk_root, spec, tool)
 
 BENCHES = REPO / "benches"
 TEMPLATES = {"ramp": "hyst_ramp.spice.j2", "dc": "hyst_dc.spice.j2"}
@@ -205,12 +207,18 @@ def _applied_temps(text: str) -> set[float]:
     return {float(t) for t in _TEMP.findall(text)}
 
 
+SWITCH_HINT = ("an inverter's Y must be above {hi:.0%} of VDD with A low and below {lo:.0%} with A "
+               "high: check that A reaches the gates, that Y joins the drains of Mn and Mp, and "
+               "that the A and Y labels stand on those nets")
+
+
 def _check_ramp_states(r: dict, vdd: float, where: str) -> None:
-    if not (r["y_start"] > HIGH * vdd and r["y_top"] < LOW * vdd and r["y_end"] > HIGH * vdd):
-        raise CheckError(f"{where}: output never switched cleanly (Y {r['y_start']:.3f} V at the "
-                         f"start, {r['y_top']:.3f} V at the top, {r['y_end']:.3f} V at the end)")
     if abs(r["a_top"] - vdd) > 1e-6 * vdd:
         raise CheckError(f"{where}: the ramp top is {r['a_top']} V, not VDD {vdd} V")
+    if not (r["y_start"] > HIGH * vdd and r["y_top"] < LOW * vdd and r["y_end"] > HIGH * vdd):
+        raise Miss(f"{where}: Y never switched cleanly on the ramp (Y {r['y_start']:.3f} V with A "
+                   f"at 0 V, {r['y_top']:.3f} V with A at VDD, {r['y_end']:.3f} V back at 0 V): "
+                   + SWITCH_HINT.format(hi=HIGH, lo=LOW))
 
 
 def _check_ramp_times(r: dict, ramp_s: float, where: str) -> None:
@@ -228,9 +236,10 @@ def _check_dc_states(r: dict, vdd: float, where: str) -> None:
     states = (r["up_y_first"] > HIGH * vdd, r["up_y_last"] < LOW * vdd,
               r["down_y_first"] < LOW * vdd, r["down_y_last"] > HIGH * vdd)
     if not all(states):
-        raise CheckError(f"{where}: output never switched cleanly (Y up-sweep {r['up_y_first']:.3f} -> "
-                         f"{r['up_y_last']:.3f} V, down-sweep {r['down_y_first']:.3f} -> "
-                         f"{r['down_y_last']:.3f} V)")
+        raise Miss(f"{where}: Y never switched cleanly in the DC sweep (up-sweep "
+                   f"{r['up_y_first']:.3f} -> {r['up_y_last']:.3f} V, down-sweep "
+                   f"{r['down_y_first']:.3f} -> {r['down_y_last']:.3f} V): "
+                   + SWITCH_HINT.format(hi=HIGH, lo=LOW))
 
 
 def read_measurement(text: str, method: str, vdd: float, temp_c: float, ramp_s: float,

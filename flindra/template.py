@@ -2,6 +2,10 @@
 
 Each item is checked on the slice as drawn (R0), in integer database units. The result is a list
 of (item, ok, reason); a GDS that cannot be read is a CheckError.
+
+Items: top cell, database unit, grid, slice width, extent, each rail, NWell and pSD edges, each
+pass-through, Metal2 at the edges, the side margins of each layer of template.side_margins, and
+each pin: a Metal1 label on Metal1, and for VDD and VSS every label of the pin on its own rail.
 """
 from __future__ import annotations
 
@@ -20,14 +24,7 @@ BODY_PINS = ("VPB", "VNB")
 
 
 def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"slice GDS missing: {gds}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as exc:
-        raise CheckError(f"slice GDS unreadable: {exc}") from exc
+    layout = L.read_gds(gds)
     t = spec()["template"]
     grid = spec()["kit"]["grid_um"]
     items: list[tuple[str, bool, str]] = []
@@ -121,7 +118,32 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
     stray = (m2 - track_boxes).interacting(db.Region(db.Box(0, -1, w, 0)) + db.Region(db.Box(0, h, w, h + 1)))
     add("Metal2 edges", stray.is_empty(), f"{stray.count()} other Metal2 shapes reach a slice edge")
 
-    # pins: a Metal1 text label per signal and supply pin, standing on Metal1
+    # side margins: every shape of the listed layers (Metal1 less the rails) keeps half of its
+    # space rule from the left and right edges, so slices side by side in a row keep the rule
+    rail_region = db.Region(list(rails.values()))
+    for lname, key in t["side_margins"].items():
+        margin = side_margin(key)
+        # within the slice's height: what reaches past the top or bottom edge is the rail and
+        # extent items' business
+        shapes = region(L.layer(lname)) & db.Region(db.Box(-big, 0, w + big, h))
+        if lname == "Metal1":
+            shapes = shapes - rail_region
+        keep = db.Region(db.Box(margin, -big, w - margin, h + big))
+        out = shapes - keep
+        if out.is_empty():
+            add(f"{lname} side margins", True, f"{lname} at least {margin * dbu:.3f} um "
+                f"(half of {L.rule_name(key)}) from the left and right edges")
+        else:
+            ob = out.bbox()
+            add(f"{lname} side margins", False,
+                f"{lname} at x {ob.left * dbu:.3f}..{ob.right * dbu:.3f}, y {ob.bottom * dbu:.3f}.."
+                f"{ob.top * dbu:.3f} um is closer than {margin * dbu:.3f} um (half of "
+                f"{L.rule_name(key)}) to a side edge: keep {lname} within x {margin * dbu:.3f}.."
+                f"{(w - margin) * dbu:.3f} um")
+
+    # pins: a Metal1 text label per signal and supply pin, standing on Metal1; a supply's labels
+    # all on its own rail
+    supply_rail = {net: rails[side] for side, net in t["rails"].items()}
     labels: dict[str, list[db.Point]] = {}
     li = layout.find_layer(*METAL1_TEXT)
     if li is not None:
@@ -136,5 +158,21 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
             continue
         pts = labels.get(pin, [])
         on_metal = [p for p in pts if not (m1 & db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty()]
-        add(f"pin {pin}", len(on_metal) >= 1, f"Metal1 label {pin} on Metal1 ({len(pts)} labels, {len(on_metal)} on metal)")
+        if pin in supply_rail:
+            box = supply_rail[pin]
+            off = [p for p in pts if not box.contains(p)]
+            ok = len(on_metal) >= 1 and not off
+            where = ", ".join(f"({p.x * dbu:.3f}, {p.y * dbu:.3f})" for p in off)
+            add(f"pin {pin}", ok, f"Metal1 label {pin} on its rail, x {box.left * dbu:.3f}.."
+                f"{box.right * dbu:.3f}, y {box.bottom * dbu:.3f}..{box.top * dbu:.3f} um "
+                f"({len(pts)} labels, {len(on_metal)} on metal"
+                + (f", off the rail at {where} um)" if off else ")"))
+        else:
+            add(f"pin {pin}", len(on_metal) >= 1, f"Metal1 label {pin} on Metal1 ({len(pts)} labels, {len(on_metal)} on metal)")
     return items
+
+
+def side_margin(key: str) -> int:
+    """The side margin (dbu) of a layer whose space rule is rule-table entry `key`: half the rule,
+    rounded up onto the grid, so two slices side by side keep at least the rule."""
+    return L.grid_ceil(L.rule(key) / 2)

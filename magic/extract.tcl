@@ -26,11 +26,19 @@
 # Output protocol (pex.py reads these, not Magic's exit code):
 #   FLINDRA-BODY <name> <type> <x> <y> <labelled|named|tied-to-SUPPLY>
 #   FLINDRA-FEEDBACK-COUNT <n>       then Magic's own "Feedback #i: <text>" lines
+#   FLINDRA-MAGIC-MISS <text>        a fault of the layout (a pin label missing or on another
+#                                    label, a body on a wrong net); no netlist is to be trusted
 #   FLINDRA-MAGIC-ERROR <text>       fatal; no netlist is to be trusted
 #   FLINDRA-MAGIC-DONE <netlist>     last line of a good run
 
 proc flindra_fail {msg} {
     puts stdout "FLINDRA-MAGIC-ERROR $msg"
+    flush stdout
+    quit -noprompt
+}
+
+proc flindra_miss {msg} {
+    puts stdout "FLINDRA-MAGIC-MISS $msg"
     flush stdout
     quit -noprompt
 }
@@ -65,16 +73,18 @@ proc flindra_pin_ports {pins} {
     foreach name $pins {
         if {[flindra_is_port $name]} { continue }
         if {[catch {findlabel $name} msg] || [llength [box values]] != 4} {
-            flindra_fail "no label $name in the cell ($msg)"
+            flindra_miss "no label $name in the cell: label each pin on Metal1"
         }
         select clear
         select area label
         set labels [lindex [what -list] 1]
         set names {}
         foreach l $labels { lappend names [lindex $l 0] }
-        if {[lsearch -exact $names $name] < 0} { flindra_fail "no label $name in the cell" }
+        if {[lsearch -exact $names $name] < 0} {
+            flindra_miss "no label $name in the cell: label each pin on Metal1"
+        }
         if {[llength $labels] != 1} {
-            flindra_fail "label $name overlaps other labels ($names): cannot make it a port"
+            flindra_miss "label $name stands on other labels ($names): give each pin label a spot of its own"
         }
         port make
         if {![flindra_is_port $name]} { flindra_fail "could not make $name a port" }
@@ -110,7 +120,7 @@ proc flindra_name_bodies {bodies} {
             flindra_make_port $name $type $x $y
             puts stdout "FLINDRA-BODY $name $type $x $y labelled"
         } else {
-            flindra_fail "the $type under ($x, $y) is net '$node', not $name or $supply"
+            flindra_miss "the $type under the gate at ($x, $y) um is net '$node', not $name or $supply: a body belongs to its well, tied by the column's taps"
         }
     }
     select clear

@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from flindra import column, template
+from flindra import layout as L
 from flindra.config import CheckError, spec
 
 CELL = "fl_schm_inv_x1"
@@ -164,3 +165,93 @@ def test_garbled_gds(ref_gds, tmp_path):
     bad.write_bytes(data[: len(data) // 3])
     with pytest.raises(CheckError):
         template.check(bad, CELL)
+
+
+# --------------------------------------------------------------------------------------------
+# supply labels on their own rails
+
+def move_label(name, x, y):
+    def edit(ly, top):
+        sh = shapes_on(ly, top, template.METAL1_TEXT)
+        (s,) = [s for s in sh.each() if s.is_text() and s.text.string == name]
+        s.text = db.Text(name, db.Trans(x, y))
+    return edit
+
+
+def rail_edges(net):
+    """(inner y, outer y) of the net's rail in R0, and its x ends."""
+    h, half = dbu(T["slice_height"]), dbu(T["rail_width"]) // 2
+    bottom = T["rails"]["bottom"] == net
+    return (half, -half) if bottom else (h - half, h + half)
+
+
+@pytest.mark.parametrize("net", ["VDD", "VSS"])
+@pytest.mark.parametrize("edge", ["inner", "outer", "left", "right"])
+def test_supply_label_at_and_past_its_rail_edge(ref_gds, tmp_path, net, edge):
+    """A supply label on its rail's edge fits; one grid step past that edge fails its pin item
+    alone (inner: onto the slice's inside, where other Metal1 may stand; outer, left, right: off
+    the rail's end)."""
+    inner, outer = rail_edges(net)
+    w = dbu(T["slice_width"])
+    mid_y = (inner + outer) // 2
+    inward = 1 if inner > outer else -1          # from the rail towards the slice's middle
+    at, past = {
+        "inner": ((w // 2 // STEP * STEP, inner), (w // 2 // STEP * STEP, inner + inward * STEP)),
+        "outer": ((w // 2 // STEP * STEP, outer), (w // 2 // STEP * STEP, outer - inward * STEP)),
+        "left": ((0, mid_y), (-STEP, mid_y)),
+        "right": ((w, mid_y), (w + STEP, mid_y)),
+    }[edge]
+    assert failing(damaged(ref_gds, tmp_path, move_label(net, *at))) == set()
+    assert failing(damaged(ref_gds, tmp_path, move_label(net, *past))) == {f"pin {net}"}
+
+
+@pytest.mark.parametrize("net", ["VDD", "VSS"])
+def test_second_supply_label(ref_gds, tmp_path, net):
+    """A second label of a supply on its own rail fits; one on the other rail fails."""
+    inner, outer = rail_edges(net)
+    other_inner, _ = rail_edges("VSS" if net == "VDD" else "VDD")
+
+    def add(y):
+        def edit(ly, top):
+            shapes_on(ly, top, template.METAL1_TEXT).insert(db.Text(net, db.Trans(500, y)))
+        return edit
+    assert failing(damaged(ref_gds, tmp_path, add((inner + outer) // 2))) == set()
+    assert failing(damaged(ref_gds, tmp_path, add(other_inner))) == {f"pin {net}"}
+
+
+# --------------------------------------------------------------------------------------------
+# side margins: half of each layer's space rule from the left and right edges
+
+MARGINS = list(T["side_margins"].items())
+
+
+@pytest.mark.parametrize("lname,key", MARGINS, ids=[m[0] for m in MARGINS])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_side_margin_at_and_past(ref_gds, tmp_path, lname, key, side):
+    """A 0.2 um box of the layer, in a clear band of the slice, exactly at the side margin fits;
+    one grid step closer to the edge fails that layer's margin item alone."""
+    w = dbu(T["slice_width"])
+    m = template.side_margin(key)
+    size = 200
+    y0 = dbu(T["nwell_bottom"]) - 300            # between the two rows, off the rails
+
+    def box_at(gap):
+        x0 = gap if side == "left" else w - gap - size
+
+        def edit(ly, top):
+            top.shapes(ly.layer(*L.layer(lname))).insert(db.Box(x0, y0, x0 + size, y0 + size))
+        return edit
+    assert failing(damaged(ref_gds, tmp_path, box_at(m))) == set()
+    assert failing(damaged(ref_gds, tmp_path, box_at(m - STEP))) == {f"{lname} side margins"}
+
+
+def test_side_margin_is_half_the_rule_rounded_up_to_the_grid():
+    """Act.b 0.21 um gives 0.105 um; an odd number of grid steps rounds up, never down."""
+    for lname, key in MARGINS:
+        m = template.side_margin(key)
+        assert 2 * m >= L.rule(key) and m % STEP == 0 and 2 * (m - STEP) < L.rule(key), (lname, m)
+
+
+def test_side_margin_of_an_unknown_rule_fails():
+    with pytest.raises(CheckError):
+        template.side_margin("nokey")

@@ -20,7 +20,7 @@ from pathlib import Path
 import pytest
 
 from flindra import pex, sim
-from flindra.config import REPO, CheckError, pdk_root, spec
+from flindra.config import REPO, CheckError, Miss, pdk_root, spec
 
 CELL = "fl_schm_inv_x1"
 FIXTURE = REPO / "tests" / "fixtures" / f"{CELL}.sch.spice"
@@ -185,19 +185,53 @@ def test_parser_refuses_a_missing_or_bad_value(schematic_runs, method, key, dama
         _read(text.replace(line, repl), CORNERS[0], method)
 
 
+def _set(text, key, value):
+    return re.sub(rf"^FLINDRA_RESULT {key} .*$", f"FLINDRA_RESULT {key} {value}", text, flags=re.M)
+
+
 @pytest.mark.parametrize("method,key,value", [
+    ("ramp", "y_start", "0.6"),         # Y not high before the ramp
     ("ramp", "y_top", "1.19"),          # Y still high at the top of the ramp
     ("ramp", "y_end", "0.01"),          # Y never came back
-    ("ramp", "tth", "1.5e-05"),         # the fall happened on the way down
+    ("dc", "up_y_first", "0.6"),        # up-sweep did not start high
     ("dc", "up_y_last", "1.2"),         # up-sweep never switched
     ("dc", "down_y_first", "1.2"),      # down-sweep did not start from the up-sweep's end state
-    ("dc", "vdd_applied", "1.1"),       # the bench applied another VDD than the spec
+    ("dc", "down_y_last", "0.0"),       # down-sweep never switched back
 ])
-def test_parser_refuses_an_output_that_never_switched(schematic_runs, method, key, value):
-    text = _log(schematic_runs, CORNERS[0], method)
-    text = re.sub(rf"^FLINDRA_RESULT {key} .*$", f"FLINDRA_RESULT {key} {value}", text, flags=re.M)
+def test_parser_misses_an_output_that_never_switched(schematic_runs, method, key, value):
+    """The circuit's fault: Miss, with the measured levels in the reason."""
+    text = _set(_log(schematic_runs, CORNERS[0], method), key, value)
+    with pytest.raises(Miss, match="never switched"):
+        _read(text, CORNERS[0], method)
+
+
+@pytest.mark.parametrize("method,key,value", [
+    ("ramp", "tth", "1.5e-05"),         # the fall happened on the way down
+    ("ramp", "ttl", "5e-06"),           # the rise happened on the way up
+    ("ramp", "a_top", "1.1"),           # the ramp did not reach VDD
+    ("dc", "vdd_applied", "1.1"),       # the bench applied another VDD than the spec
+    ("dc", "up_a_last", "1.1"),         # the sweep did not reach VDD
+])
+def test_parser_refuses_a_bench_that_did_not_apply_the_spec(schematic_runs, method, key, value):
+    """The bench's or the measurement's fault: CheckError (an ERROR), never a miss."""
+    text = _set(_log(schematic_runs, CORNERS[0], method), key, value)
     with pytest.raises(CheckError):
         _read(text, CORNERS[0], method)
+
+
+@pytest.mark.parametrize("key,level", [("y_start", "high"), ("y_top", "low"), ("y_end", "high")])
+def test_switch_levels_just_inside_and_just_past(schematic_runs, key, level):
+    """The 'switched cleanly' gate at its limits: 0.1 % inside the HIGH/LOW fraction of VDD
+    passes, 0.1 % past it is a miss."""
+    corner = CORNERS[0]
+    vdd = VDD[corner]
+    text = _log(schematic_runs, corner, "ramp")
+    edge = (sim.HIGH if level == "high" else sim.LOW) * vdd
+    inside = edge * (1.001 if level == "high" else 0.999)
+    past = edge * (0.999 if level == "high" else 1.001)
+    _read(_set(text, key, f"{inside:.9g}"), corner, "ramp")
+    with pytest.raises(Miss):
+        _read(_set(text, key, f"{past:.9g}"), corner, "ramp")
 
 
 def test_parser_refuses_another_temperature(schematic_runs):
@@ -216,10 +250,11 @@ Rhold Y VDD 1
 
 
 @pytest.mark.parametrize("method", ["ramp", "dc"])
-def test_measure_refuses_an_output_that_never_switched(tmp_path, method):
+def test_measure_misses_an_output_that_never_switched(tmp_path, method):
+    """A circuit whose output never switches is the layout's fault: a Miss, not a CheckError."""
     net = tmp_path / "stuck.spice"
     net.write_text(STUCK)
-    with pytest.raises(CheckError, match="never switched"):
+    with pytest.raises(Miss, match="never switched"):
         sim.measure(net, "stuck", CORNERS[0], method, tmp_path / "run")
 
 
@@ -408,16 +443,27 @@ def test_read_subckt_good(tmp_path):
     ("other_cell", lambda t: t.replace(".subckt c ", ".subckt d ")),
     ("garbled_value", lambda t: t.replace("6.4", "6..4")),
     ("unknown_model", lambda t: t.replace("sg13_lv_pmos", "sg13_hv_pmos")),
-    ("no_mos", lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith(("X", "+")))),
-    ("pmos_body_on_vss", lambda t: t.replace("VDD VPB sg13_lv_pmos", "VDD VSS sg13_lv_pmos")),
-    ("nmos_body_floating", lambda t: t.replace("VSS VNB sg13_lv_nmos", "VSS w_1_2 sg13_lv_nmos")),
     ("no_width", lambda t: t.replace("w=0.64u ", "")),
     ("unknown_element", lambda t: t.replace("C0 Y VNB", "Q0 Y VNB")),
 ], ids=lambda d: d[0] if isinstance(d, tuple) else None)
 def test_read_subckt_refuses(tmp_path, damage):
+    """A netlist that cannot be read as one is an error."""
     _, fn = damage
     with pytest.raises(CheckError):
-        sub = pex.read_subckt(_net(tmp_path, fn(GOOD_NET)), "c")
+        pex.read_subckt(_net(tmp_path, fn(GOOD_NET)), "c")
+
+
+@pytest.mark.parametrize("damage", [
+    ("no_mos", lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith(("X", "+")))),
+    ("pmos_body_on_vss", lambda t: t.replace("VDD VPB sg13_lv_pmos", "VDD VSS sg13_lv_pmos")),
+    ("nmos_body_floating", lambda t: t.replace("VSS VNB sg13_lv_nmos", "VSS w_1_2 sg13_lv_nmos")),
+], ids=lambda d: d[0] if isinstance(d, tuple) else None)
+def test_check_bodies_misses(tmp_path, damage):
+    """A netlist read cleanly whose layout has no MOS or a body on a wrong net: the layout's
+    fault (Miss)."""
+    _, fn = damage
+    sub = pex.read_subckt(_net(tmp_path, fn(GOOD_NET)), "c")
+    with pytest.raises(Miss):
         pex.check_bodies(sub)
 
 
@@ -464,10 +510,12 @@ def test_extract_scratch_cell(tmp_path, taps):
 
 
 def test_extract_refuses_bad_input(tmp_path):
+    """A missing or unreadable GDS is a CheckError; a layout without the cell or without a pin
+    label is the layout's fault (Miss)."""
     with pytest.raises(CheckError):
         pex.extract(tmp_path / "none.gds", "x", tmp_path / "p1")
     gds = _scratch_inv(tmp_path, False)
-    with pytest.raises(CheckError):
+    with pytest.raises(Miss, match="no cell no_such_cell"):
         pex.extract(gds, "no_such_cell", tmp_path / "p2")
     garbage = tmp_path / "garbage.gds"
     garbage.write_bytes(b"\x00\x06\x00\x02garbage")
@@ -483,7 +531,7 @@ def test_extract_refuses_bad_input(tmp_path):
         texts.erase(shape)
     top.name = CELL
     lay.write(str(tmp_path / "no_a.gds"))
-    with pytest.raises(CheckError, match="no label A"):
+    with pytest.raises(Miss, match="no label A"):
         pex.extract(tmp_path / "no_a.gds", CELL, tmp_path / "p4")
 
 
@@ -554,13 +602,23 @@ DONE = "FLINDRA-MAGIC-DONE c.pex.spice\n"
 
 @pytest.mark.parametrize("log", [
     "Extracting c into c.ext:\n",                                           # never finished
-    "FLINDRA-MAGIC-ERROR no label A in the cell\n" + DONE,
-    'Warning:  Ports "VPB" and "VDD" are electrically shorted.\n' + DONE,
-    'Label "Y" attached to more than one unconnected node: a_1_2#\n' + DONE,
+    "FLINDRA-MAGIC-ERROR run script did not set flindra_pins\n" + DONE,
 ])
 def test_magic_log_refused(tmp_path, log):
     with pytest.raises(CheckError):
         pex._check_magic_log(log, tmp_path / "magic.log")
+
+
+@pytest.mark.parametrize("log,words", [
+    ("FLINDRA-MAGIC-MISS no label A in the cell: label each pin on Metal1\n" + DONE, "no label A"),
+    ('Warning:  Ports "A" and "VDD" are electrically shorted.\n' + DONE, "A and VDD"),
+    ('Label "Y" attached to more than one unconnected node: a_1_2#\n' + DONE, "label(s) Y"),
+])
+def test_magic_log_layout_faults_are_misses(tmp_path, log, words):
+    """What Magic says about the layout's labels is the layout's fault: a Miss naming them."""
+    with pytest.raises(Miss) as exc:
+        pex._check_magic_log(log, tmp_path / "magic.log")
+    assert words in str(exc.value)
 
 
 def test_magic_log_accepted(tmp_path):
@@ -588,7 +646,10 @@ def test_pex_command_line(tmp_path):
     assert Path(ok.stdout.strip()) == (tmp_path / "p" / "scratch_inv.pex.spice").resolve()
     bad = subprocess.run([sys.executable, "-m", "flindra.pex", str(gds), "no_such_cell", str(tmp_path / "q")],
                          cwd=REPO, capture_output=True, text=True)
-    assert bad.returncode != 0 and "ERROR" in bad.stderr
+    assert bad.returncode == 1 and "MISS" in bad.stderr, bad.stderr
+    gone = subprocess.run([sys.executable, "-m", "flindra.pex", str(tmp_path / "none.gds"), "x",
+                           str(tmp_path / "r")], cwd=REPO, capture_output=True, text=True)
+    assert gone.returncode == 2 and "ERROR" in gone.stderr, gone.stderr
 
 
 def test_canonical_netlist_ignores_magics_element_order(tmp_path):

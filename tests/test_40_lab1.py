@@ -1,7 +1,14 @@
 """Lab 1 grader: the reference scores full marks; each deliberate faulty submission (a patch in
-labs/lab1/faults/) loses marks in the checks its header names and keeps the others."""
+labs/lab1/faults/) loses marks in the checks its header names and keeps the others, as a `miss`
+with exit code 0 and no ERROR; a submission's own failures (a script that crashes, writes nothing
+or writes a GDS KLayout cannot read, a wrong top cell) are misses too; a script the grader cannot
+find is an ERROR."""
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from conftest import apply_patch, patch_header
@@ -10,6 +17,8 @@ from flindra.config import REPO, spec
 
 FAULTS = sorted((REPO / "labs" / "lab1" / "faults").glob("*.patch"))
 CHECKS = {"DRC", "LVS", "BEHAVIOUR", "TEMPLATE"}
+CELL = spec()["labs"]["lab1"]["cell"]
+REL = Path("cells") / CELL / f"{CELL}.py"
 
 
 def test_reference_full_marks(ref_grade):
@@ -25,46 +34,145 @@ def test_marks_add_up():
 
 
 def test_faults_exist():
-    assert [p.stem for p in FAULTS] == ["clk_passthrough_off_track", "feedback_source_cut",
-                                        "metal1_sliver_under_m1a"]
+    assert [p.stem for p in FAULTS] == [
+        "a_y_labels_swapped", "activ_at_left_edge", "clk_passthrough_off_track",
+        "feedback_source_cut", "metal1_sliver_under_m1a", "mn_drain_wire_cut",
+        "vdd_label_on_a_pad", "vss_label_on_inner_net"]
+
+
+def _grade_fault(patch: Path, root: Path):
+    (root / REL).parent.mkdir(parents=True)
+    (root / REL).write_bytes((REPO / REL).read_bytes())
+    apply_patch(patch, root)
+    code, lines = grade.grade("lab1", root / REL, run_root=root / "run")
+    return code, {line.name: line for line in lines}
+
+
+@pytest.fixture(scope="module")
+def fault_grades(tmp_path_factory):
+    """Every fault graded once, each in a run folder of its own, half the cores' worth at a time
+    (each grade runs its DRC, LVS and behaviour side by side)."""
+    roots = {p.stem: tmp_path_factory.mktemp(p.stem) for p in FAULTS}
+    workers = max(1, (os.cpu_count() or 2) // 2)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {p.stem: pool.submit(_grade_fault, p, roots[p.stem]) for p in FAULTS}
+        return {name: f.result() for name, f in futures.items()}
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=[p.stem for p in FAULTS])
-def test_fault_loses_marks(patch, tmp_path):
+def test_fault_loses_marks(patch, fault_grades):
     header = patch_header(patch)
     lose, keep = set(header["Must lose marks"]), set(header["Must keep marks"])
     assert lose and lose | keep == CHECKS and not lose & keep, header
-    cell = spec()["labs"]["lab1"]["cell"]
-    rel = Path("cells") / cell / f"{cell}.py"
-    (tmp_path / rel).parent.mkdir(parents=True)
-    (tmp_path / rel).write_bytes((REPO / rel).read_bytes())
-    apply_patch(patch, tmp_path)
-    code, lines = grade.grade("lab1", tmp_path / rel, run_root=tmp_path / "run")
-    by_name = {line.name: line for line in lines}
-    assert code == 0, [line.render() for line in lines]
+    code, by_name = fault_grades[patch.stem]
+    rendered = [line.render() for line in by_name.values()]
+    assert code == 0, rendered
+    assert not any(line.error for line in by_name.values()), rendered
     for name in lose:
         assert by_name[name].score < by_name[name].max, by_name[name].render()
     for name in keep:
         assert by_name[name].score == by_name[name].max, by_name[name].render()
-    if patch.stem == "metal1_sliver_under_m1a":
-        # one marker in each of the column's two copies of the slice, and no other rule
-        assert by_name["DRC"].reason.startswith("2 markers (M1.a: 2)"), by_name["DRC"].render()
-    if patch.stem == "feedback_source_cut":
-        # the brief: with the feedback pair's source node cut the cell shows zero hysteresis
-        vh = [r["vh"] for r in by_name["BEHAVIOUR"].data.values()]
-        assert max(abs(v) for v in vh) < 0.010, vh
 
 
-def test_script_that_crashes_is_error(tmp_path):
+def test_reasons_a_student_can_act_on(fault_grades):
+    """Each fault's miss names what is wrong, in the words of the layout."""
+    g = {name: lines for name, (code, lines) in fault_grades.items()}
+    # M1.a markers and no other rule (the kit deck runs hierarchically and reports the sliver
+    # once per placement it tells apart, not once per copy of the slice in the block)
+    sliver = g["metal1_sliver_under_m1a"]["DRC"].reason
+    assert re.match(r"\d+ markers? \(M1\.a: \d+\) ", sliver), sliver
+    # the brief: with the feedback pair's source node cut the cell shows zero hysteresis
+    vh = [r["vh"] for r in g["feedback_source_cut"]["BEHAVIOUR"].data.values()]
+    assert max(abs(v) for v in vh) < 0.010, vh
+    # two labels on one net: the reason names both labels and the net
+    beh = g["vdd_label_on_a_pad"]["BEHAVIOUR"].reason
+    assert "labels A and VDD stand on one net" in beh and "gates" in beh, beh
+    assert "port VDD" in g["vdd_label_on_a_pad"]["LVS"].reason
+    assert "pin VDD" in g["vdd_label_on_a_pad"]["TEMPLATE"].reason
+    # exchanged labels and a cut drain wire: the output never switches, a miss with its levels
+    for name in ("a_y_labels_swapped", "mn_drain_wire_cut"):
+        assert "Y never switched cleanly" in g[name]["BEHAVIOUR"].reason, g[name]["BEHAVIOUR"].render()
+    lvs_swap = g["a_y_labels_swapped"]["LVS"].reason
+    assert "port Y" in lvs_swap and "port A" in lvs_swap, lvs_swap
+    # a supply label on an inner net: the slice LVS finds the port's net unlabelled
+    assert "slice with its labels: netlists don't match: port VSS" in g["vss_label_on_inner_net"]["LVS"].reason
+    assert "pin VSS" in g["vss_label_on_inner_net"]["TEMPLATE"].reason
+    # Activ at the side edge: the side margin, and the enclosures the block's DRC finds
+    assert g["activ_at_left_edge"]["TEMPLATE"].reason.startswith("Activ side margins"), \
+        g["activ_at_left_edge"]["TEMPLATE"].render()
+    drc_reason = g["activ_at_left_edge"]["DRC"].reason
+    for rule in ("NW.c", "pSD.c"):
+        assert f"{rule}:" in drc_reason, drc_reason
+
+
+# ---------------------------------------------------------------------------------------------
+# the submission's own failures are misses (exit 0); a script the grader cannot find is an ERROR
+
+def _all_miss(code, lines, words):
+    assert code == 0, [line.render() for line in lines]
+    assert [line.name for line in lines] == ["DRC", "LVS", "BEHAVIOUR", "TEMPLATE"]
+    for line in lines:
+        assert not line.error and line.score == 0, line.render()
+        assert words in line.reason, line.render()
+
+
+def test_script_that_crashes_is_a_miss(tmp_path):
     bad = tmp_path / "bad.py"
     bad.write_text("raise SystemExit('no layout today')\n")
     code, lines = grade.grade("lab1", bad, run_root=tmp_path / "run")
+    _all_miss(code, lines, "no layout today")
+
+
+def test_script_that_writes_nothing_is_a_miss(tmp_path):
+    bad = tmp_path / "empty.py"
+    bad.write_text("pass\n")
+    code, lines = grade.grade("lab1", bad, run_root=tmp_path / "run")
+    _all_miss(code, lines, "wrote no GDS")
+
+
+def test_script_that_writes_garbage_is_a_miss(tmp_path):
+    bad = tmp_path / "garbage.py"
+    bad.write_text("import sys\nopen(sys.argv[sys.argv.index('--out') + 1], 'w').write('not a GDS')\n")
+    code, lines = grade.grade("lab1", bad, run_root=tmp_path / "run")
+    _all_miss(code, lines, "KLayout cannot read")
+
+
+def test_wrong_top_cell_is_a_miss(tmp_path):
+    """A GDS whose top cell has another name: DRC, LVS and BEHAVIOUR miss with the reason, the
+    template's own top-cell item fails; nothing is an ERROR."""
+    script = tmp_path / "renamed.py"
+    script.write_text(
+        "import sys\nimport klayout.db as db\n"
+        f"ly = db.Layout()\nly.dbu = {spec()['kit']['dbu_um']}\n"
+        "ly.create_cell('not_the_cell')\n"
+        "ly.write(sys.argv[sys.argv.index('--out') + 1])\n")
+    code, lines = grade.grade("lab1", script, run_root=tmp_path / "run")
+    by = {line.name: line for line in lines}
+    assert code == 0 and not any(line.error for line in lines), [line.render() for line in lines]
+    for name in ("DRC", "LVS", "BEHAVIOUR"):
+        assert by[name].score == 0 and f"named {CELL}" in by[name].reason, by[name].render()
+    assert by["TEMPLATE"].score == 0 and "top cell" in by["TEMPLATE"].reason
+
+
+def test_missing_script_is_error(tmp_path):
+    code, lines = grade.grade("lab1", tmp_path / "none.py", run_root=tmp_path / "run")
     assert code != 0
     assert all(line.error and line.score == 0 for line in lines)
 
 
-def test_script_that_writes_nothing_is_error(tmp_path):
-    bad = tmp_path / "empty.py"
-    bad.write_text("pass\n")
-    code, lines = grade.grade("lab1", bad, run_root=tmp_path / "run")
-    assert code != 0 and all(line.error for line in lines)
+def test_slice_fault_reads_top_cells_and_dbu(tmp_path):
+    """slice_fault, just past each term: two top cells; one top cell of another name; the right
+    cell at another database unit; the right cell at the kit's unit passes."""
+    def gds(names, dbu):
+        ly = db.Layout()
+        ly.dbu = dbu
+        for n in names:
+            ly.create_cell(n)
+        path = tmp_path / f"{'_'.join(names)}_{dbu}.gds"
+        ly.write(str(path))
+        return path
+    unit = spec()["kit"]["dbu_um"]
+    assert grade.slice_fault(gds([CELL], unit), CELL) is None
+    assert "want exactly one" in grade.slice_fault(gds([CELL, "other"], unit), CELL)
+    assert "want exactly one" in grade.slice_fault(gds(["other"], unit), CELL)
+    assert "database unit" in grade.slice_fault(gds([CELL], unit / 2), CELL)

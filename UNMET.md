@@ -36,7 +36,6 @@ release is cut while it holds a row.
 ## Labs not yet built
 | item | reason |
 |---|---|
-| lab 1 task sheet (jinja2) | the grader exists; the sheet is not written |
 | labs 2 to 6 (task sheet, reference cell, grader each) | not built |
 | Vt/k fit lab | not built |
 

@@ -38,8 +38,15 @@ Rules of the frame:
 - Everything lies in x 0..4.32; only the rails reach beyond the bottom and top edges
   (to -0.22 and 4.00). Every coordinate is an integer number of 0.001 um database units and a
   multiple of the kit's 5 nm grid.
-- Pins: a Metal1 text label (Metal1 text purpose) on Metal1 for each signal and supply pin of
-  `spec.yaml cells.<cell>.pins`; the bodies VPB (NWell) and VNB (substrate) have no label.
+- Pins: a Metal1 text label (Metal1 text purpose) on Metal1 drawing for each signal and supply
+  pin of `spec.yaml cells.<cell>.pins`, each pin on a net of its own; the bodies VPB (NWell) and
+  VNB (substrate) have no label.
+- Supply labels stand on their own rails: every VSS label inside the VSS rail's box (R0: x
+  0..4.32, y -0.22..0.22) and every VDD label inside the VDD rail's box (y 3.56..4.00). A supply
+  label elsewhere, even on a wire joined to its rail, does not fit: a placer and the column
+  find the supplies on the rails.
+- Side margins (below): Activ, GatPoly, Cont and Metal1 (other than the rails) keep half of
+  their space rule from the left and right edges.
 
 ### Why these NWell and pSD edges
 
@@ -68,6 +75,28 @@ is N+ Activ and keeps half of Act.b (0.105 um) from the right edge, so that a ne
 keeps Act.b. 0.31 + 3.90 + 0.105 = 4.315 um, the next multiple of 0.48 is 4.32 um. The script
 derives all of this from rule values and refuses to draw if the slice is too narrow.
 
+## Side by side
+
+The SITE lets a placer put slices side by side in rows, every slice of a row in the same
+orientation. Two neighbours in a row then face each other across their shared side edge, each
+drawn without knowing the other. So every slice keeps half of each layer's space rule from its
+left and right edges (`spec.yaml template.side_margins`: the layer and the rule-table entry of
+its space rule), rounded up to the 5 nm grid, and two neighbours keep the full rule:
+
+| layer | space rule | side margin |
+| --- | --- | --- |
+| Activ | Act.b 0.21 um (section 5.5) | 0.105 um |
+| GatPoly | Gat.b 0.18 um (section 5.8) | 0.09 um |
+| Cont | Cnt.b 0.18 um (section 5.14) | 0.09 um |
+| Metal1 (less the rails) | M1.b 0.18 um (section 5.16) | 0.09 um |
+
+Rules between layers hold then too (GatPoly to Activ, Gat.d 0.07: 0.09 + 0.105; Cont on Activ to
+GatPoly, Cnt.f 0.11: 0.09 + 0.09). The rails, the NWell and the pSD run to the side edges by the
+template and join their neighbours'. What the margins do not cover (a wide Metal1 line near an
+edge wants M1.e, 0.22 um, from its neighbour) is left to the DRC of the lab block (below), which
+puts the slice beside other slices in R0 and MX rows. The template check holds the margins
+(`flindra/template.py`, items "<layer> side margins").
+
 ## Columns
 
 `flindra/column.py` stacks slices bottom-up at the slice height. Orientations must alternate
@@ -87,6 +116,22 @@ put a VDD rail on a VSS rail).
 - The flat copy for LVS keeps the kit's device labels ("well", "sub!") and replaces the slices'
   own labels by column labels: VDD and VSS on every rail, CLK/D/RST on the pass-throughs, and
   each slice's signal pins as NAME_i (i = slice position, 0 at the bottom).
+
+### Blocks: slices side by side
+
+`column.build_block` places columns side by side, column k at x = k x 4.32 um. Every row has one
+orientation across all its columns and the rows alternate as in a column, so a row's rails run
+unbroken across the block and join slice to slice. The NWell of a row runs across all its
+slices too, so a block's NWell island is a pair of rows sharing a VDD rail, across all columns
+(or one row at an end), and the tap policy becomes: every island holds at least one tap slice, in
+any column. The power spines stand outside the block (VSS left of column 0, VDD right of the last
+column, each M1.e clear).
+
+The grader's DRC runs on the lab block (`lab_block_cells`): columns C1, C1, C2 with C1 = T R0,
+S MX, S R0, T MX (the lab column) and C2 = S R0, T MX, T R0, S MX, so the rows are T|T|S (R0),
+S|S|T (MX), S|S|T (R0), T|T|S (MX): the slice stands beside itself, left and right of a tap, and
+a tap beside a tap, each in R0 and in MX, and the outer columns keep the lone-column edges. LVS
+runs on the single lab column and on the slice alone; a block has no flat copy or CDL.
 
 ## Tap policy and N
 
@@ -136,6 +181,18 @@ TIE first, then WELL. A is the tie's Activ area in m2 (`p` = um2), P its perimet
 (`u` = um); they are compared with a relative tolerance of 1e-6, so they must be exact
 (`python cells/fl_tap/fl_tap.py --tie-params` prints them). Values in um without the scale
 (A=1.152) do not match.
+
+## What each LVS run sees
+
+- The column's flat copy carries column labels, not the slices' own: it sees the slices abutted,
+  the rails joined and each island tied, but not where a slice put its pin labels. The slice's
+  labels are judged by a second run, the kit LVS of the slice alone (`flindra/lvs.py`
+  `slice_for_lvs`): the slice flattened under a wrapper cell, every label as drawn, against a
+  wrapper subckt whose ports are the cell's pins without the bodies and whose instance of the
+  hand CDL puts VPB and VNB on internal nets (a slice has no taps, so its bodies carry no
+  label). The kit deck compares in strict port mode: each port's net must carry a label of the
+  port's name, so a supply label moved onto an inner net, two pin labels on one net or the A and
+  Y labels exchanged lose LVS, and the reason names the port.
 
 ## What the kit's LVS does not see
 
