@@ -100,11 +100,13 @@ M1.a.
 
 Each figure names the run that made it.
 
-- `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run` at commit 93f5830, on the
-  8-core machine of this project's kind: green, 224 tests, 239 s wall (218 s of them pytest,
-  the rest the venv from PyPI). The suite runs its kit steps mostly one after another (user time
-  266 s against 239 s wall), so a 2-core machine should not take much longer; not yet run on one.
-- `make grade` at commit 93f5830, lab-1 reference (extracted slice, ramp method):
+- `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run` at commit fcabf0e, on the
+  8-core machine of this project's kind: green, 380 tests, 495 s wall (457 s of them pytest, the
+  rest the venv from PyPI). The eight lab-1 faults are graded four at a time (half the cores);
+  most other kit steps run one after another. Not yet run on a 2-core machine, where the faults
+  are graded one at a time.
+- `make grade` at commit fcabf0e: 40 s wall (DRC, LVS and BEHAVIOUR side by side), 100/100; the
+  lab-1 reference (extracted slice, ramp method):
 
   | corner | VTH (V) | VTL (V) | hysteresis (V) | hysteresis / VDD |
   |---|---|---|---|---|
