@@ -44,6 +44,13 @@ def repo_copy(dest: Path) -> Path:
     return dest
 
 
+def truncated_copy(src: Path, dest: Path) -> Path:
+    """A garbled input: the first third of a file (a GDS cut short), written to dest."""
+    data = Path(src).read_bytes()
+    Path(dest).write_bytes(data[: len(data) // 3])
+    return Path(dest)
+
+
 def apply_patch(patch: Path, root: Path) -> None:
     subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(root), "-i", str(patch)],
                    check=True, capture_output=True, text=True)

@@ -3,6 +3,7 @@ in a copy of the reference slice, fails that item alone; a missing or garbled GD
 import klayout.db as db
 import pytest
 
+from conftest import truncated_copy
 from flindra import column, template
 from flindra import layout as L
 from flindra.config import CheckError, spec
@@ -160,11 +161,8 @@ def test_missing_gds(tmp_path):
 
 
 def test_garbled_gds(ref_gds, tmp_path):
-    data = ref_gds.read_bytes()
-    bad = tmp_path / "bad.gds"
-    bad.write_bytes(data[: len(data) // 3])
     with pytest.raises(CheckError):
-        template.check(bad, CELL)
+        template.check(truncated_copy(ref_gds, tmp_path / "bad.gds"), CELL)
 
 
 # --------------------------------------------------------------------------------------------

@@ -4,6 +4,7 @@ layouts that are no label fault give none. A missing or garbled GDS is an error.
 import klayout.db as db
 import pytest
 
+from conftest import truncated_copy
 from flindra import column, pins
 from flindra import layout as L
 from flindra.config import CheckError, spec
@@ -288,11 +289,8 @@ def test_missing_gds(tmp_path):
 
 
 def test_garbled_gds(ref_gds, tmp_path):
-    data = ref_gds.read_bytes()
-    bad = tmp_path / "bad.gds"
-    bad.write_bytes(data[: len(data) // 3])
     with pytest.raises(CheckError):
-        pins.problems(bad, CELL)
+        pins.problems(truncated_copy(ref_gds, tmp_path / "bad.gds"), CELL)
 
 
 def test_two_labels_on_a_metal_only_net(ref_gds, tmp_path, ref):

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
+from conftest import truncated_copy
 from flindra import column, config, grade, lvs
 from flindra import layout as L
 from flindra.config import CheckError, Miss, spec
@@ -48,10 +49,8 @@ def ref_gds(tmp_path_factory):
 def test_slice_for_lvs_refusals(ref_gds, tmp_path, monkeypatch):
     with pytest.raises(CheckError):
         lvs.slice_for_lvs(tmp_path / "none.gds", CELL, tmp_path / "a")
-    bad = tmp_path / "bad.gds"
-    bad.write_bytes(ref_gds.read_bytes()[:200])
     with pytest.raises(CheckError):
-        lvs.slice_for_lvs(bad, CELL, tmp_path / "b")
+        lvs.slice_for_lvs(truncated_copy(ref_gds, tmp_path / "bad.gds"), CELL, tmp_path / "b")
     ly = db.Layout()
     ly.read(str(ref_gds))
     ly.top_cell().name = "not_the_cell"

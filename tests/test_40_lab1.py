@@ -116,25 +116,19 @@ def _all_miss(code, lines, words):
         assert words in line.reason, line.render()
 
 
-def test_script_that_crashes_is_a_miss(tmp_path):
-    bad = tmp_path / "bad.py"
-    bad.write_text("raise SystemExit('no layout today')\n")
+@pytest.mark.parametrize("body,words", [
+    ("raise SystemExit('no layout today')\n", "no layout today"),
+    ("pass\n", "wrote no GDS"),
+    ("import sys\nopen(sys.argv[sys.argv.index('--out') + 1], 'w').write('not a GDS')\n",
+     "KLayout cannot read"),
+], ids=["crashes", "writes_nothing", "writes_garbage"])
+def test_script_that_fails_is_a_miss(tmp_path, body, words):
+    """A script that crashes, writes no GDS or writes one KLayout cannot read: every check a
+    miss naming the cause, exit 0."""
+    bad = tmp_path / "student.py"
+    bad.write_text(body)
     code, lines = grade.grade("lab1", bad, run_root=tmp_path / "run")
-    _all_miss(code, lines, "no layout today")
-
-
-def test_script_that_writes_nothing_is_a_miss(tmp_path):
-    bad = tmp_path / "empty.py"
-    bad.write_text("pass\n")
-    code, lines = grade.grade("lab1", bad, run_root=tmp_path / "run")
-    _all_miss(code, lines, "wrote no GDS")
-
-
-def test_script_that_writes_garbage_is_a_miss(tmp_path):
-    bad = tmp_path / "garbage.py"
-    bad.write_text("import sys\nopen(sys.argv[sys.argv.index('--out') + 1], 'w').write('not a GDS')\n")
-    code, lines = grade.grade("lab1", bad, run_root=tmp_path / "run")
-    _all_miss(code, lines, "KLayout cannot read")
+    _all_miss(code, lines, words)
 
 
 def test_wrong_top_cell_is_a_miss(tmp_path):
