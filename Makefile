@@ -1,8 +1,11 @@
 # Flindra: one Makefile for set-up, sign-off steps, grading and tests.
 #   make grade                 grade the lab-1 reference solution
+#   make grade LAB=lab3        grade the lab-3 reference (fl_tspc_div2_x1)
 #   make grade LAB=lab1 SUBMISSION=path/to/script.py
 #   make test                  the test suite
-#   make drc|lvs|pex|sim CELL=fl_schm_inv_x1
+#   make drc|lvs|pex|sim CELL=fl_schm_inv_x1   (or CELL=fl_tspc_div2_x1)
+#   make compare               fl_tspc_div2_x1 beside the kit's sg13g2_dfrbp_1 on the divider
+#                              bench: writes labs/lab3/compare.yaml
 #   make sheets                render the labs' task sheets (labs/<lab>/sheet.md) from spec.yaml
 
 PYTHON_BOOT ?= python3.11
@@ -16,7 +19,7 @@ RUN         ?= runs/$(CELL)
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv grade test drc lvs pex sim column sheets clean
+.PHONY: venv grade test drc lvs pex sim column sheets compare clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -48,6 +51,9 @@ sim: venv
 
 sheets: venv
 	$(PY) -m flindra.sheets
+
+compare: venv
+	$(PY) -m flindra.compare runs/compare labs/lab3/compare.yaml
 
 clean:
 	rm -rf runs

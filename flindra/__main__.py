@@ -38,10 +38,11 @@ def _cell_steps(step: str, cell: str, run_dir: Path) -> int:
             print(f"PEX {cell} {c} (RC {values['rc']}): {netlist}")
         return 0
     # sim: the behaviour check of the lab whose cell this is (limits from spec.yaml)
-    labs = [lab for lab in spec()["labs"].values() if lab["cell"] == cell]
+    labs = [name for name, lab in spec()["labs"].items() if lab["cell"] == cell]
     if not labs:
         raise CheckError(f"no lab of spec.yaml judges {cell}: no behaviour limits for it")
-    line = grade._check_behaviour(gds, labs[0], run_dir, labs[0]["marks"]["behaviour"])
+    lab = spec()["labs"][labs[0]]
+    line = grade._check_behaviour(gds, labs[0], run_dir, lab["marks"]["behaviour"])
     print(f"SIM {cell}: {line.reason}")
     return 0 if line.score == line.max else 1
 

@@ -13,7 +13,8 @@ slice's signal pins renamed NAME_i (i = the slice's position, 0 at the bottom) a
 transformed position of the slice's own label. Device-recognition labels of the kit (TEXT layer,
 e.g. "well" and "sub!" of a tap slice) stay.
 
-The column CDL includes each cell's hand CDL and instances it once per slice. Supplies VDD/VSS
+The column CDL includes each cell's hand CDL (an NWell tie of the cell sized as drawn:
+lvs.cdl_with_drawn_ties) and instances it once per slice. Supplies VDD/VSS
 and the pass-throughs are the column's ports with the signal pins; each NWell island's body
 net (VPB) and the substrate (VNB) are internal nets.
 
@@ -45,7 +46,7 @@ import klayout.db as db
 from flindra import config
 from flindra import layout as L
 from flindra.cdl import subckt_ports
-from flindra.config import CheckError
+from flindra.config import CheckError, Miss
 
 ORIENTATIONS = ("R0", "MX")
 SUPPLIES = ("VDD", "VSS")
@@ -60,6 +61,23 @@ class Entry:
     cell: str = ""                       # the slice's top cell (read from the GDS)
     labels: list[tuple[str, db.Point]] = field(default_factory=list)  # Metal1/Metal2 text
     ties_nwell: bool = False             # has the kit's NWell-tie label ("well", TEXT layer)
+    rows: int = 1                        # rows of the slice height (spec.yaml cells.<cell>.rows)
+    tie_rows: frozenset = frozenset()    # rows (as drawn, 0 at the bottom) holding a "well" label
+
+    def row_orients(self) -> list[str]:
+        """Orientation of each of the slice's rows as placed, bottom-up. Drawn, row j is R0
+        when j is even and MX when odd; placed MX, the slice is mirrored whole, so its rows come
+        in reverse order, each flipped."""
+        drawn = ["R0" if j % 2 == 0 else "MX" for j in range(self.rows)]
+        if self.orient == "R0":
+            return drawn
+        return ["MX" if o == "R0" else "R0" for o in reversed(drawn)]
+
+    def placed_tie_rows(self) -> set[int]:
+        """Rows (as placed, 0 at the slice's bottom) that hold an NWell tie."""
+        if self.orient == "R0":
+            return set(self.tie_rows)
+        return {self.rows - 1 - j for j in self.tie_rows}
 
 
 @dataclass
@@ -87,7 +105,8 @@ class Column:
         "3 x 4 slices, rows bottom-up: fl_tap|fl_tap|fl_schm_inv_x1 R0; ..."."""
         rows: list[list[str]] = [[] for _ in self.row_orients()]
         for _k, i, e in self.placed():
-            rows[i].append(e.cell)
+            for j in range(e.rows):
+                rows[i + j].append(e.cell if e.rows == 1 else f"{e.cell}[{j + 1}/{e.rows}]")
         body = "; ".join(f"{'|'.join(cells)} {o}" for cells, o in zip(rows, self.row_orients()))
         return f"{self.ncols} x {len(rows)} slices, rows bottom-up: {body}"
 
@@ -102,12 +121,12 @@ class Column:
         return self.ncols * self.w
 
     def row_orients(self) -> list[str]:
-        """Orientation of each row, bottom-up (in a column a row is one slice)."""
-        return [e.orient for e in self.entries]
+        """Orientation of each row, bottom-up (a slice of k rows gives k of them)."""
+        return [o for e in self.entries for o in e.row_orients()]
 
     def placed(self) -> list[tuple[int, int, Entry]]:
-        """(column k, row i, entry) of every placed slice."""
-        return [(0, i, e) for i, e in enumerate(self.entries)]
+        """(column k, row i, entry) of every placed slice; i is the slice's lowest row."""
+        return [(0, i, e) for i, e in zip(_first_rows(self.entries), self.entries)]
 
     def single_column(self, what: str) -> None:
         """Guard of the steps that exist for one column only (flat copy, CDL)."""
@@ -159,20 +178,31 @@ class Block(Column):
         return len(self.stacks)
 
     def row_orients(self) -> list[str]:
-        return [e.orient for e in self.stacks[0]]
+        return [o for e in self.stacks[0] for o in e.row_orients()]
 
     def placed(self) -> list[tuple[int, int, Entry]]:
-        return [(k, i, e) for k, stack in enumerate(self.stacks) for i, e in enumerate(stack)]
+        return [(k, i, e) for k, stack in enumerate(self.stacks)
+                for i, e in zip(_first_rows(stack), stack)]
 
     def single_column(self, what: str) -> None:
         raise CheckError(f"{what}: {self.top} is a block of {self.ncols} columns; the flat copy "
                          "and CDL exist for one column only (LVS runs on the lab column)")
 
 
-def _slice_trans(i: int, orient: str, h: int, x: int = 0) -> db.Trans:
+def _first_rows(entries: list[Entry]) -> list[int]:
+    """The lowest row of each slice of a stack, bottom-up."""
+    out, i = [], 0
+    for e in entries:
+        out.append(i)
+        i += e.rows
+    return out
+
+
+def _slice_trans(i: int, orient: str, h: int, x: int = 0, rows: int = 1) -> db.Trans:
+    """A slice of `rows` rows with its lowest row at row i: R0, or mirrored whole (MX)."""
     if orient == "R0":
         return db.Trans(x, i * h)
-    return db.Trans(db.Trans.M0, x, (i + 1) * h)      # mirror about y=0, then up one slice
+    return db.Trans(db.Trans.M0, x, (i + rows) * h)   # mirror about y=0, then up its height
 
 
 def _read_slice(path: Path) -> tuple[db.Layout, db.Cell]:
@@ -191,16 +221,20 @@ def _read_slice(path: Path) -> tuple[db.Layout, db.Cell]:
 NWELL_TIE_LABEL = "well"          # the kit LVS's ntap1 label (TEXT layer), see fl_tap.py
 
 
-def _ties_nwell(ly: db.Layout, cell: db.Cell) -> bool:
+def _tie_rows(ly: db.Layout, cell: db.Cell, rows: int) -> frozenset:
+    """The rows (as drawn) whose area holds the kit's NWell-tie label."""
     li = ly.find_layer(*L.layer("TEXT"))
+    out: set[int] = set()
     if li is None:
-        return False
+        return frozenset()
+    h = L.tpl("slice_height")
     it = cell.begin_shapes_rec(li)
     while not it.at_end():
         if it.shape().is_text() and it.shape().text.string.lower() == NWELL_TIE_LABEL:
-            return True
+            y = it.shape().text.transformed(it.trans()).y
+            out.add(min(max(y // h, 0), rows - 1))
         it.next()
-    return False
+    return frozenset(out)
 
 
 def _pin_labels(ly: db.Layout, cell: db.Cell) -> list[tuple[str, db.Point]]:
@@ -232,29 +266,49 @@ def build(cells: list[tuple[Path | str, str]], top: str = "fl_column") -> Column
         if orient not in ORIENTATIONS:
             raise CheckError(f"orientation {orient!r}: want one of {ORIENTATIONS}")
         entries.append(Entry(Path(gds), orient))
-    for a, b in zip(entries, entries[1:]):
-        if a.orient == b.orient:
-            raise CheckError("orientations must alternate (R0, MX, R0, ...) so that "
-                             "neighbours share a rail")
     col = db.Layout()
     col.dbu = L.dbu_um()
-    _place(col, col.create_cell(top), [(0, i, e) for i, e in enumerate(entries)], h, w)
+    _place(col, col.create_cell(top), [(0, 0, e) for e in entries], h, w)
     column = Column(top, entries, col, h, w)
-    bare = untapped_islands(column)
-    if bare:
-        raise CheckError(f"NWell island(s) {bare} hold no tap slice (tap policy, "
-                         "docs/template.md)")
+    orients = column.row_orients()
+    if any(a == b for a, b in zip(orients, orients[1:])):
+        raise CheckError("row orientations must alternate (R0, MX, R0, ...) so that "
+                         f"neighbours share a rail: the column's rows are {', '.join(orients)}")
+    _refuse_untapped(column)
     power_spines(column)
     return column
+
+
+def _refuse_untapped(column: Column) -> None:
+    """Tap policy: every NWell island holds a tie. An untied island that lies inside one
+    slice (a taller slice's own island) is that slice's fault: Miss. Otherwise CheckError (the
+    column itself was composed against the policy)."""
+    bare = untapped_islands(column)
+    if not bare:
+        return
+    islands = column.nwell_islands()
+    for n in bare:
+        rows = [i for i, x in enumerate(islands) if x == n]
+        for _k, i, e in column.placed():
+            if i <= rows[0] and rows[-1] < i + e.rows:
+                raise Miss(f"{e.cell}: its NWell island at rows {rows[0] - i + 1}..{rows[-1] - i + 1} "
+                           "of the slice lies inside the slice and no tie holds it: draw an N+ tie "
+                           "under the inner VDD rail with the kit's 'well' TEXT label "
+                           "(docs/template.md, Taller slices)")
+    named = ", ".join(
+        f"{n} (rows {', '.join(str(i) for i, x in enumerate(islands) if x == n)})" for n in bare)
+    raise CheckError(f"NWell island(s) {named} hold no tap slice in any column (tap policy, "
+                     "docs/template.md)")
 
 
 def _place(ly: db.Layout, top_cell: db.Cell, placed: list[tuple[int, int, Entry]],
            h: int, w: int) -> None:
     """Copy each slice GDS into `ly` once and instance it at (column k, row i) in `top_cell`;
-    fills each Entry's cell, labels and ties_nwell."""
+    fills each Entry's cell, rows, labels, tie_rows and ties_nwell. The i of `placed` is not
+    read: each column k is stacked from the bottom in the order given."""
     loaded: dict[Path, db.Cell] = {}
     done: dict[Path, Entry] = {}
-    for k, i, e in placed:
+    for _k, _i, e in placed:
         key = e.gds.resolve()
         if key not in loaded:
             src_ly, src = _read_slice(e.gds)
@@ -263,14 +317,22 @@ def _place(ly: db.Layout, top_cell: db.Cell, placed: list[tuple[int, int, Entry]
             target = ly.create_cell(src.name)
             target.copy_tree(src)
             loaded[key] = target
+            e.rows = L.slice_rows(src.name)
             e.labels = _pin_labels(src_ly, src)
-            e.ties_nwell = _ties_nwell(src_ly, src)
+            e.tie_rows = _tie_rows(src_ly, src, e.rows)
+            e.ties_nwell = bool(e.tie_rows)
             done[key] = e
         else:
-            e.labels, e.ties_nwell = done[key].labels, done[key].ties_nwell
+            d = done[key]
+            e.rows, e.labels, e.tie_rows, e.ties_nwell = d.rows, d.labels, d.tie_rows, d.ties_nwell
         e.cell = loaded[key].name
-        top_cell.insert(db.CellInstArray(loaded[key].cell_index(),
-                                         _slice_trans(i, e.orient, h, k * w)))
+    # rows are known now: each stack's slices from the bottom
+    firsts: dict[int, int] = {}
+    for k, _i, e in placed:
+        i = firsts.get(k, 0)
+        firsts[k] = i + e.rows
+        top_cell.insert(db.CellInstArray(loaded[e.gds.resolve()].cell_index(),
+                                         _slice_trans(i, e.orient, h, k * w, e.rows)))
 
 
 def build_block(stacks: list[list[tuple[Path | str, str]]], top: str = "fl_block") -> Block:
@@ -284,9 +346,6 @@ def build_block(stacks: list[list[tuple[Path | str, str]]], top: str = "fl_block
     """
     if not stacks or any(not s for s in stacks):
         raise CheckError("a block needs at least one column of at least one slice")
-    heights = [len(s) for s in stacks]
-    if len(set(heights)) != 1:
-        raise CheckError(f"the columns of a block must have equal heights, got {heights} slices")
     h, w = L.tpl("slice_height"), L.tpl("slice_width")
     grid: list[list[Entry]] = []
     for k, stack in enumerate(stacks):
@@ -296,28 +355,26 @@ def build_block(stacks: list[list[tuple[Path | str, str]]], top: str = "fl_block
                 raise CheckError(f"column {k}: orientation {orient!r}: want one of {ORIENTATIONS}")
             column.append(Entry(Path(gds), orient))
         grid.append(column)
+    ly = db.Layout()
+    ly.dbu = L.dbu_um()
+    placed = [(k, 0, e) for k, column in enumerate(grid) for e in column]
+    _place(ly, ly.create_cell(top), placed, h, w)
+    per_col = [[o for e in column for o in e.row_orients()] for column in grid]
+    heights = [len(o) for o in per_col]
+    if len(set(heights)) != 1:
+        raise CheckError(f"the columns of a block must have equal heights, got {heights} rows")
     for i in range(heights[0]):
-        row = [grid[k][i].orient for k in range(len(grid))]
+        row = [per_col[k][i] for k in range(len(grid))]
         if len(set(row)) != 1:
             raise CheckError(f"row {i} mixes orientations {row}: every slice of a row must have "
                              "the row's orientation (the rails and NWell run along the row)")
-    rows = [e.orient for e in grid[0]]
+    rows = per_col[0]
     for a, b in zip(rows, rows[1:]):
         if a == b:
             raise CheckError("row orientations must alternate (R0, MX, R0, ...) so that "
                              "neighbouring rows share a rail")
-    ly = db.Layout()
-    ly.dbu = L.dbu_um()
-    placed = [(k, i, e) for k, column in enumerate(grid) for i, e in enumerate(column)]
-    _place(ly, ly.create_cell(top), placed, h, w)
     block = Block(top, [e for _k, _i, e in placed], ly, h, w, stacks=grid)
-    bare = untapped_islands(block)
-    if bare:
-        islands = block.nwell_islands()
-        named = ", ".join(
-            f"{n} (rows {', '.join(str(i) for i, x in enumerate(islands) if x == n)})" for n in bare)
-        raise CheckError(f"NWell island(s) {named} of the block hold no tap slice in any column "
-                         "(tap policy, docs/template.md)")
+    _refuse_untapped(block)
     power_spines(block)
     return block
 
@@ -325,7 +382,7 @@ def build_block(stacks: list[list[tuple[Path | str, str]]], top: str = "fl_block
 def untapped_islands(column: Column) -> list[int]:
     """NWell islands that no slice ties (no ntap1 label in any of its slices, in any column)."""
     islands = column.nwell_islands()
-    tied = {islands[i] for _k, i, e in column.placed() if e.ties_nwell}
+    tied = {islands[i + j] for _k, i, e in column.placed() for j in e.placed_tie_rows()}
     return sorted(set(islands) - tied)
 
 
@@ -420,8 +477,8 @@ def flat_for_lvs(column: Column) -> db.Layout:
         put(m1t, net, mid, y)
     for name, x in L.passthrough_tracks().items():
         put(m2t, name, x, L.grid_floor(column.h // 2))
-    for i, e in enumerate(column.entries):
-        trans = _slice_trans(i, e.orient, column.h)
+    for i, (row, e) in enumerate(zip(_first_rows(column.entries), column.entries)):
+        trans = _slice_trans(row, e.orient, column.h, 0, e.rows)
         sig = set(signal_pins(e.cell, [t for t, _ in e.labels]))
         for text, p in e.labels:
             if text in sig:
@@ -441,9 +498,13 @@ def column_cdl(column: Column) -> str:
     """The column CDL: the cells' hand CDL texts and a top subckt instancing them.
     CheckError for a block."""
     column.single_column("column_cdl")
+    from flindra.lvs import cdl_with_drawn_ties, drawn_nwell_ties
+
     texts, pins_of = [], {}
     for cell in dict.fromkeys(e.cell for e in column.entries):
-        text = _cell_cdl(cell).read_text()
+        # a slice's own NWell tie sized as the slice draws it (lvs.cdl_with_drawn_ties)
+        text = cdl_with_drawn_ties(_cell_cdl(cell).read_text(), cell,
+                                   drawn_nwell_ties(column.layout, cell))
         # nets by pin name, in the order the CDL declares: the order itself is held to
         # spec.yaml by LVS's port-order check (flindra/cdl.py), not here
         pins_of[cell] = subckt_ports(_cell_cdl(cell), cell)
@@ -451,14 +512,18 @@ def column_cdl(column: Column) -> str:
     islands = column.nwell_islands()
     ports = list(SUPPLIES) + list(L.passthrough_tracks())
     inst = []
-    for i, e in enumerate(column.entries):
+    for i, (row, e) in enumerate(zip(_first_rows(column.entries), column.entries)):
         sig = signal_pins(e.cell, [t for t, _ in e.labels])
+        wells = sorted({islands[row + j] for j in range(e.rows)})
+        if len(wells) != 1:
+            raise CheckError(f"{e.cell} (slice {i}): its PMOS stand in NWell islands {wells}; "
+                             "the hand CDL has one VPB")
         nets = []
         for p in pins_of[e.cell]:
             if p in SUPPLIES:
                 nets.append(p)
             elif p == "VPB":
-                nets.append(f"VPB_nw{islands[i]}")
+                nets.append(f"VPB_nw{wells[0]}")
             elif p == "VNB":
                 nets.append(SUBSTRATE_NET)
             else:
@@ -509,7 +574,14 @@ TAP_CELL = "fl_tap"
 
 def lab_column_cells(cell: str) -> list[tuple[str, str]]:
     """The column a lab cell is checked in: the cell in both orientations, one tap slice in
-    each NWell island: fl_tap R0, cell MX, cell R0, fl_tap MX (bottom-up)."""
+    each NWell island that the cell does not hold itself, bottom-up.
+
+    A slice of an odd number of rows (one, as the Schmitt slice): fl_tap R0, cell MX, cell R0,
+    fl_tap MX. A slice of an even number of rows has VSS at both edges and its own NWell
+    islands inside: fl_tap MX, cell R0, cell MX, fl_tap R0; the tap slices at the ends tie the
+    end islands (each a single tap row) and the substrate (docs/template.md, Taller slices)."""
+    if L.slice_rows(cell) % 2 == 0:
+        return [(TAP_CELL, "MX"), (cell, "R0"), (cell, "MX"), (TAP_CELL, "R0")]
     return [(TAP_CELL, "R0"), (cell, "MX"), (cell, "R0"), (TAP_CELL, "MX")]
 
 
@@ -526,7 +598,12 @@ def build_lab_column(cell: str, cell_gds: Path | str, out_dir: Path | str,
 
 
 def lab_block_cells(cell: str) -> list[list[tuple[str, str]]]:
-    """The block a lab cell is checked in by the DRC: three columns C1, C1, C2, left to right.
+    """The block a lab cell is checked in by the DRC, columns left to right.
+
+    A slice of an even number of rows (taller slices, docs/template.md): four columns C1, C1,
+    CT, C1 with C1 = lab_column_cells and CT tap slices only (see the code below).
+
+    A slice of an odd number of rows: three columns C1, C1, C2.
 
     C1 = [fl_tap R0, cell MX, cell R0, fl_tap MX] (= lab_column_cells) and
     C2 = [cell R0, fl_tap MX, fl_tap R0, cell MX], bottom-up. The rows, left to right, are
@@ -541,6 +618,14 @@ def lab_block_cells(cell: str) -> list[list[tuple[str, str]]]:
     spines (column 0, rows 1-2; column 2, rows 0 and 3), as it does in the column.
     """
     c1 = lab_column_cells(cell)
+    rows = L.slice_rows(cell)
+    if rows % 2 == 0:
+        # C1 = [T MX, S R0, S MX, T R0]; CT = tap slices only, MX and R0 alternating, as tall.
+        # Rows (bottom-up): T|T|T|T, then 2 x rows rows of S|S|T|S, then T|T|T|T: the slice
+        # beside itself, left and right of taps, and at both outer edges of the block, placed
+        # R0 (lower slice) and MX (upper slice); its own islands meet taps of column 2.
+        ct = [(TAP_CELL, "MX" if j % 2 == 0 else "R0") for j in range(2 + 2 * rows)]
+        return [c1, list(c1), ct, list(c1)]
     c2 = [(cell, "R0"), (TAP_CELL, "MX"), (TAP_CELL, "R0"), (cell, "MX")]
     return [c1, list(c1), c2]
 

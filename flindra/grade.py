@@ -29,7 +29,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from flindra import cdl, column, drc, lvs, pex, pins, sim, template
+from flindra import cdl, column, divider, drc, lvs, pex, pins, sim, template
 from flindra.config import REPO, RUNS, CheckError, Miss, cell_dir, spec
 
 # Script contract (README "Writing a lab script"): run as `python SCRIPT --out FILE.gds` in its
@@ -128,14 +128,30 @@ def _check_lvs(cell: str, cell_gds: Path, run_dir: Path, marks: int) -> CheckLin
                      f"slice with its labels: {alone.summary()}; column: {res.summary()}; {order_reason}")
 
 
-def _check_behaviour(cell_gds: Path, lab: dict, run_dir: Path, marks: int) -> CheckLine:
+def _check_behaviour(cell_gds: Path, lab_name: str, run_dir: Path, marks: int) -> CheckLine:
+    """BEHAVIOUR, shared by every lab: the pin labels first, then the slice extracted at every
+    corner (its RC pair), then the measurement of the lab's kind (BEHAVIOUR_KINDS) on those
+    netlists."""
+    lab = spec()["labs"][lab_name]
     cell = lab["cell"]
+    kind = lab.get("kind")
+    if kind not in BEHAVIOUR_KINDS:
+        raise CheckError(f"spec.yaml lab of {cell}: kind {kind!r} is not one of "
+                         f"{', '.join(BEHAVIOUR_KINDS)}")
     label_faults = pins.problems(cell_gds, cell)
     if label_faults:
         return CheckLine("BEHAVIOUR", 0, marks, "pin labels: " + "; ".join(label_faults))
+    netlists = {corner: pex.extract(cell_gds, cell, run_dir / "pex" / corner, rc=c["rc"])
+                for corner, c in spec()["corners"].items()}
+    ok, reason, results = BEHAVIOUR_KINDS[kind](cell, netlists, lab_name, run_dir)
+    return CheckLine("BEHAVIOUR", marks if ok else 0, marks, reason, data=results)
+
+
+def _hysteresis(cell: str, netlists: dict[str, Path], lab_name: str, run_dir: Path):
+    """Lab 1's kind: VTH, VTL and hysteresis by ramp and DC sweep at every corner."""
+    lab = spec()["labs"][lab_name]
     results = {}
-    for corner, c in spec()["corners"].items():
-        netlist = pex.extract(cell_gds, cell, run_dir / "pex" / corner, rc=c["rc"])
+    for corner, netlist in netlists.items():
         ramp = sim.measure(netlist, cell, corner, "ramp", run_dir / "sim" / f"{corner}_ramp")
         dc = sim.measure(netlist, cell, corner, "dc", run_dir / "sim" / f"{corner}_dc")
         sim.check_agreement(ramp, dc, lab["bench"]["agree_v"], corner)
@@ -146,7 +162,37 @@ def _check_behaviour(cell_gds: Path, lab: dict, run_dir: Path, marks: int) -> Ch
     reason = "; ".join(parts)
     if failed:
         reason += " | fails: " + ", ".join(f"{v.corner} {v.term} {v.value:.3f} vs {v.limit:.3f}" for v in failed)
-    return CheckLine("BEHAVIOUR", 0 if failed else marks, marks, reason, data=results)
+    return not failed, reason, results
+
+
+def _divider(cell: str, netlists: dict[str, Path], lab_name: str, run_dir: Path):
+    """Lab 3's kind: at every corner the highest CLK frequency at which the slice divides by 2
+    (a fixed-step search) and whether it divides at the lowest input frequency; each run also
+    compares Q with the cell's Verilog model in Icarus."""
+    lab = spec()["labs"][lab_name]
+
+    def one_corner(corner: str, netlist: Path) -> dict:
+        fm = divider.fmax(netlist, cell, corner, run_dir / "sim" / f"{corner}_fmax", lab=lab_name)
+        low_ok, low_reason = divider.low_freq(netlist, cell, corner, run_dir / "sim" / f"{corner}_low",
+                                              lab=lab_name)
+        fails = [(f, why) for f, ok, why in fm["steps"] if not ok]
+        f_fail, why = min(fails, key=lambda x: x[0]) if fails else (None, "")
+        return {"fmax_hz": fm["f_hz"], "f_low_ok": low_ok, "f_low_reason": low_reason,
+                "fmax_fail_hz": f_fail, "fmax_fail_reason": why}
+
+    # the corners side by side, each in run folders of its own (one ngspice thread each)
+    with ThreadPoolExecutor(max_workers=len(netlists)) as pool:
+        futures = {c: pool.submit(one_corner, c, n) for c, n in netlists.items()}
+        results = {c: f.result() for c, f in futures.items()}
+    verdicts = divider.judge(results, lab["limits"])
+    failed = [v for v in verdicts if not v.ok]
+    reason = divider.describe(results, lab["limits"], divider.bench_settings(lab_name)["f_low_hz"])
+    if failed:
+        reason += " | fails: " + "; ".join(divider.explain(v, results) for v in failed)
+    return not failed, reason, results
+
+
+BEHAVIOUR_KINDS = {"hysteresis": _hysteresis, "divider": _divider}
 
 
 def _check_template(cell_gds: Path, cell: str, marks: int) -> CheckLine:
@@ -197,7 +243,7 @@ def grade(lab_name: str, script: Path | None = None, run_root: Path | None = Non
             futures = [
                 pool.submit(guarded, "DRC", _check_drc, cell, cell_gds, run_dir, marks["drc"]),
                 pool.submit(guarded, "LVS", _check_lvs, cell, cell_gds, run_dir, marks["lvs"]),
-                pool.submit(guarded, "BEHAVIOUR", _check_behaviour, cell_gds, lab, run_dir,
+                pool.submit(guarded, "BEHAVIOUR", _check_behaviour, cell_gds, lab_name, run_dir,
                             marks["behaviour"]),
             ]
             lines = [f.result() for f in futures]

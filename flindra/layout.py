@@ -217,15 +217,33 @@ def cont_centres(lo: int, hi: int, align: str = "centre") -> list[int]:
 class Slice:
     """One slice cell (R0, origin at the bottom-left corner of the slice frame)."""
 
-    def __init__(self, name: str):
+    def __init__(self, name: str, rows: int | None = None):
         self.name = name
         self.layout = db.Layout()
         self.layout.dbu = dbu_um()
         self.cell = self.layout.create_cell(name)
         self.w = tpl("slice_width")
-        self.h = tpl("slice_height")
+        self.rows = slice_rows(name) if rows is None else rows
+        self.row_h = tpl("slice_height")
+        self.h = self.rows * self.row_h          # the whole slice (k rows)
+        self._t = db.Trans()                     # drawing frame: the slice (see row())
         if self.w % tpl("x_grid"):
             raise CheckError("template slice_width is not a multiple of x_grid")
+
+    # -- rows of a taller slice (docs/template.md "Taller slices") ------------------------------
+    def row(self, j: int) -> "Slice":
+        """Draw in row j's own frame from now on: x as the slice's, y 0..row_h from the row's
+        VSS rail to its VDD rail, as a one-row slice in R0 is drawn. Row 0 is R0; row 1 is
+        mirrored (MX) above it, and so on, so that neighbouring rows share a rail."""
+        if not 0 <= j < self.rows:
+            raise CheckError(f"{self.name} has rows 0..{self.rows - 1}, not {j}")
+        self._t = row_trans(j, self.row_h)
+        return self
+
+    def whole(self) -> "Slice":
+        """Draw in the slice's own frame again (y 0..h)."""
+        self._t = db.Trans()
+        return self
 
     # -- primitives -----------------------------------------------------------------------------
     def _li(self, name: str) -> int:
@@ -239,13 +257,14 @@ class Slice:
         box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         if box.width() <= 0 or box.height() <= 0:
             raise CheckError(f"empty {lname} rectangle {box}")
-        self.cell.shapes(self._li(lname)).insert(box)
+        self.cell.shapes(self._li(lname)).insert(box.transformed(self._t))
         return box
 
     def label(self, lname: str, text: str, x: int, y: int) -> None:
         on_grid(x, f"label {text}")
         on_grid(y, f"label {text}")
-        t = db.Text(text, db.Trans(x, y))
+        p = self._t * db.Point(x, y)
+        t = db.Text(text, db.Trans(p.x, p.y))
         t.halign, t.valign = db.HAlign.HAlignCenter, db.VAlign.VAlignCenter
         self.cell.shapes(self._li(lname)).insert(t)
 
@@ -285,22 +304,25 @@ class Slice:
     def frame(self, *, psd: bool = True) -> None:
         """The template parts every slice has (docs/template.md).
 
-        Metal1 rails centred on the bottom (VSS in R0) and top (VDD) edges, NWell from
-        nwell_bottom to the top edge over the full width, pSD from psd_bottom to psd_top
-        (a tap slice passes psd=False: its N+ tie sits where the pSD would be), the Metal2
-        pass-throughs over the full height and the placement boundary.
+        Metal1 rails centred on every row edge (VSS at the bottom edge in R0, then VDD and VSS
+        alternating up a taller slice), in each row the NWell from nwell_bottom to the row's VDD
+        edge over the full width and the pSD from psd_bottom to psd_top (a tap slice passes
+        psd=False: its N+ tie sits where the pSD would be), the Metal2 pass-throughs over the
+        full height and the placement boundary.
         """
         t = template()
         half_rail = on_grid(tpl("rail_width") // 2, "half rail")
-        self.rect("Metal1", 0, -half_rail, self.w, half_rail)
-        self.rect("Metal1", 0, self.h - half_rail, self.w, self.h + half_rail)
-        self.rect("Metal1.pin", 0, -half_rail, self.w, half_rail)
-        self.rect("Metal1.pin", 0, self.h - half_rail, self.w, self.h + half_rail)
-        self.label("Metal1.text", t["rails"]["bottom"], grid_floor(self.w // 2), 0)
-        self.label("Metal1.text", t["rails"]["top"], grid_floor(self.w // 2), self.h)
-        self.rect("NWell", 0, tpl("nwell_bottom"), self.w, self.h)
-        if psd:
-            self.rect("pSD", 0, tpl("psd_bottom"), self.w, tpl("psd_top"))
+        for i, (y, net) in enumerate(rail_nets(self.rows, self.row_h)):
+            self.whole()
+            self.rect("Metal1", 0, y - half_rail, self.w, y + half_rail)
+            self.rect("Metal1.pin", 0, y - half_rail, self.w, y + half_rail)
+            self.label("Metal1.text", net, grid_floor(self.w // 2), y)
+        for j in range(self.rows):
+            self.row(j)
+            self.rect("NWell", 0, tpl("nwell_bottom"), self.w, self.row_h)
+            if psd:
+                self.rect("pSD", 0, tpl("psd_bottom"), self.w, tpl("psd_top"))
+        self.whole()
         pw = um(t["passthrough"]["width"])
         for _name, x in passthrough_tracks().items():
             self.rect("Metal2", x - pw // 2, 0, x + pw // 2, self.h)
@@ -308,9 +330,9 @@ class Slice:
 
     # -- limits ---------------------------------------------------------------------------------
     def rail_inner(self) -> tuple[int, int]:
-        """y of the inner edges of the bottom and top rails."""
+        """y of the inner edges of a row's bottom (VSS) and top (VDD) rails, in the row's frame."""
         half_rail = on_grid(tpl("rail_width") // 2, "half rail")
-        return half_rail, self.h - half_rail
+        return half_rail, self.row_h - half_rail
 
     # -- output ---------------------------------------------------------------------------------
     def write(self, path: Path | str) -> Path:
@@ -320,6 +342,31 @@ class Slice:
         opt.format = "GDS2"
         self.layout.write(str(path), opt)
         return path
+
+
+def slice_rows(cell: str) -> int:
+    """How many rows of the slice height a cell's slice is tall (spec.yaml cells.<cell>.rows,
+    1 if the cell has none or is not in spec.yaml)."""
+    entry = config.spec().get("cells", {}).get(cell) or {}
+    rows = entry.get("rows", 1)
+    if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1:
+        raise CheckError(f"spec.yaml cells.{cell}.rows = {rows!r}: want a whole number >= 1")
+    return rows
+
+
+def row_trans(j: int, row_h: int) -> db.Trans:
+    """Row j's frame in its slice: row 0 as drawn (R0), row 1 mirrored about its own middle and
+    one row up (MX), alternating, so that neighbouring rows share a rail."""
+    if j % 2 == 0:
+        return db.Trans(0, j * row_h)
+    return db.Trans(db.Trans.M0, 0, (j + 1) * row_h)
+
+
+def rail_nets(rows: int, row_h: int) -> list[tuple[int, str]]:
+    """(y, net) of every rail of a slice of `rows` rows in R0, bottom-up: spec.yaml
+    template.rails.bottom at y=0, then the top net and the bottom net alternating."""
+    t = template()["rails"]
+    return [(i * row_h, t["bottom"] if i % 2 == 0 else t["top"]) for i in range(rows + 1)]
 
 
 def passthrough_tracks() -> dict[str, int]:
@@ -353,3 +400,28 @@ def generator_main(build, cell: str, argv=None) -> Path:
     path = build().write(args.out)
     print(path)
     return path
+
+
+def supply_spines(layout: db.Layout, cell: db.Cell, rows: int) -> int:
+    """Join the rails of each supply of a taller slice, as a column's power spines do
+    (flindra/column.py power_spines): a Metal1 spine beside the slice, M1.e clear of its edge
+    (template.rails.bottom on the left, .top on the right), with a stub to each of its rails.
+    Only a supply with two or more rails gets one (a one-row slice gets none). The checks that
+    see a slice alone (pin labels, its LVS, its extraction) add them, so that the rails of one
+    net are one net there as in every column. Returns the number of spines added."""
+    half = on_grid(tpl("rail_width") // 2, "half rail")
+    wid, gap, w = tpl("rail_width"), rule("M1_e"), tpl("slice_width")
+    t = template()["rails"]
+    li = layout.layer(*layer("Metal1"))
+    added = 0
+    for net, (x0, x1, edge) in {t["bottom"]: (-gap - wid, -gap, 0),
+                                t["top"]: (w + gap, w + gap + wid, w)}.items():
+        ys = [y for y, n in rail_nets(rows, tpl("slice_height")) if n == net]
+        if len(ys) < 2:
+            continue
+        shapes = cell.shapes(li)
+        shapes.insert(db.Box(x0, min(ys) - half, x1, max(ys) + half))
+        for y in ys:
+            shapes.insert(db.Box(min(x0, edge), y - half, max(x1, edge), y + half))
+        added += 1
+    return added

@@ -28,6 +28,7 @@ import klayout.db as db
 
 from flindra import config
 from flindra.cdl import subckt_ports
+from flindra import layout as L
 from flindra.layout import read_gds
 from flindra.config import CheckError, Miss, kit_lvs_runner
 
@@ -117,6 +118,68 @@ def read_verdict(log: Path) -> bool:
     return has_match
 
 
+# ----------------------------------------------------------------------------------------------
+# a slice's own NWell tie (taller slices): its size is the layout's, not the circuit's
+
+_RTAP = re.compile(r"^(R\S*)\s+(\S+)\s+(\S+)\s+ntap1\b(.*)$", re.I)
+
+
+def drawn_nwell_ties(layout: db.Layout, cell: str) -> list[tuple[float, float]]:
+    """(A um2, P um) of each N+ tie the kit LVS would extract as ntap1 in `cell`: N+ Activ (Activ
+    outside pSD) inside an NWell that holds the kit's TEXT label "well", one per merged region,
+    sorted. The slice draws the tie; the hand CDL names the device (RNTAP VDD VPB ntap1)."""
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"no cell {cell} to measure ties in")
+
+    def region(name: str) -> db.Region:
+        li = layout.find_layer(*L.layer(name))
+        return db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+
+    labels = []
+    li = layout.find_layer(*L.layer("TEXT"))
+    if li is not None:
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            if it.shape().is_text() and it.shape().text.string.lower() == "well":
+                t = it.shape().text.transformed(it.trans())
+                labels.append(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))
+            it.next()
+    wells = region("NWell").interacting(db.Region(labels)) if labels else db.Region()
+    ties = ((region("Activ") - region("pSD")) & wells).merged()
+    d = layout.dbu
+    return sorted((round(p.area() * d * d, 6), round(p.perimeter() * d, 6)) for p in ties.each())
+
+
+def cdl_with_drawn_ties(text: str, cell: str, ties: list[tuple[float, float]]) -> str:
+    """The hand CDL text with the ntap1 line(s) of `cell` sized as drawn: one RNTAP line per drawn
+    tie, between the nets of the hand CDL's line, A and P from drawn_nwell_ties. The kit LVS
+    compares a tie's A and P within a relative 1e-6, so a slice drawn differently would otherwise
+    lose LVS over the size of its tie; the circuit (a tie between those nets) stays the hand
+    CDL's. Without a drawn tie, or without an ntap1 line, the text is returned unchanged (LVS then
+    finds the missing tie)."""
+    if not ties:
+        return text
+    out, inside, done = [], False, False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        m = _RTAP.match(line.strip()) if inside else None
+        if m:
+            if not done:
+                name, a, b = m.group(1), m.group(2), m.group(3)
+                for k, (area, perim) in enumerate(ties):
+                    out.append(f"{name}{'' if k == 0 else f'_{k}'} {a} {b} ntap1 "
+                               f"A={area:.6g}p P={perim:.6g}u")
+                done = True
+            continue
+        out.append(line)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
+
 def slice_for_lvs(cell_gds: Path, cell: str, out_dir: Path) -> tuple[Path, Path, str]:
     """The slice alone for LVS, with its own labels: (GDS, CDL, top cell).
 
@@ -134,12 +197,15 @@ def slice_for_lvs(cell_gds: Path, cell: str, out_dir: Path) -> tuple[Path, Path,
     tops = [c.name for c in ly.top_cells()]
     if tops != [cell]:
         raise Miss(f"the slice's top cells are {tops}: want exactly one, named {cell}")
+    ties = drawn_nwell_ties(ly, cell)
     top = f"{cell}{SLICE_SUFFIX}"
     if ly.has_cell(top):
         raise Miss(f"the slice GDS holds a cell named {top}: rename it")
     wrapper = ly.create_cell(top)
     wrapper.insert(db.CellInstArray(ly.cell(cell).cell_index(), db.Trans()))
     wrapper.flatten(-1, True)
+    # a taller slice's rails of one supply, joined as a column joins them (no-op for one row)
+    L.supply_spines(ly, wrapper, L.slice_rows(cell))
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{top}.gds"
     ly.write(str(gds))
@@ -148,8 +214,10 @@ def slice_for_lvs(cell_gds: Path, cell: str, out_dir: Path) -> tuple[Path, Path,
     # is held to spec.yaml by the port-order check, flindra/cdl.py)
     nets = [f"{p}_body" if p in BODY_PINS else p for p in subckt_ports(hand, cell)]
     cdl = out_dir / f"{top}.cdl"
+    hand_text = cdl_with_drawn_ties(hand.read_text(), cell, ties)
     cdl.write_text(
-        f"* {cell} alone for LVS: the hand CDL and a wrapper whose body pins are internal nets\n"
-        + hand.read_text().rstrip() + "\n\n"
+        f"* {cell} alone for LVS: the hand CDL (its ntap1 sized as drawn) and a wrapper whose "
+        "body pins are internal nets\n"
+        + hand_text.rstrip() + "\n\n"
         + f".SUBCKT {top} {' '.join(ports)}\nX0 {' '.join(nets)} {cell}\n.ENDS\n")
     return gds, cdl, top

@@ -5,7 +5,8 @@
 
 Steps, each in run_dir: (1) KLayout copies the top cell's tree into a fresh layout, flattens it and
 writes `<top>.flat.gds` (Magic's own flatten made extresist crash); it also finds one point in
-each MOS gate and the pin names (spec.yaml cells.<top>.pins without the bodies). (2) A Magic
+each MOS gate and the pin names (spec.yaml cells.<top>.pins, or extract's `pins=` for a cell
+from elsewhere such as a kit cell, without the bodies). (2) A Magic
 probe run (magic/extract.tcl, mode probe: devices only) shows where the bodies end as drawn.
 (3) The final Magic run names the untied bodies (below), makes the pin labels ports, runs
 `extract all`, `extresist all` and `ext2spice` (the extract style of the corner's RC: RC_STYLES) into
@@ -261,11 +262,13 @@ def _magic_gds_layers() -> dict[str, tuple[int, int]]:
     return layers
 
 
-def flatten(gds: Path, topcell: str, out: Path) -> tuple[list[str], list[tuple[str, str, str, float, float]]]:
+def flatten(gds: Path, topcell: str, out: Path, pins: list[str] | None = None
+            ) -> tuple[list[str], list[tuple[str, str, str, float, float]]]:
     """Flatten `topcell` of `gds` into `out`; return (pins, body requests).
 
-    pins: the signal and supply pins, whose labels Magic is to make ports: spec.yaml
-    cells.<topcell>.pins without the bodies, or (a cell not in the spec) the Metal1 text labels.
+    pins: the signal and supply pins, whose labels Magic is to make ports: the `pins` given
+    (a cell read from elsewhere, e.g. a kit cell), else spec.yaml cells.<topcell>.pins, else
+    (a cell not in the spec) the Metal1 text labels; the bodies are left out in every case.
     body requests, one per MOS gate: (body name, Magic well type, supply, x um, y um)."""
     import klayout.db as kdb
 
@@ -282,6 +285,9 @@ def flatten(gds: Path, topcell: str, out: Path) -> tuple[list[str], list[tuple[s
     top.flatten(True)
     if top.bbox().empty():
         raise Miss(f"{topcell} in {gds.name} is empty: nothing to extract")
+    # a taller slice's rails of one supply, joined as a column joins them (no-op for one row)
+    from flindra.layout import slice_rows, supply_spines
+    supply_spines(lay, top, slice_rows(topcell))
     lay.write(str(out))
 
     gl = _magic_gds_layers()
@@ -309,7 +315,9 @@ def flatten(gds: Path, topcell: str, out: Path) -> tuple[list[str], list[tuple[s
         raise Miss(f"no MOS gate in {topcell}: no GatPoly crosses Activ anywhere")
 
     cells = spec().get("cells") or {}
-    if topcell in cells:
+    if pins is not None:
+        pins = [p for p in pins if p not in BODY_NAMES]
+    elif topcell in cells:
         pins = [p for p in cells[topcell]["pins"] if p not in BODY_NAMES]
     else:
         li = lay.find_layer(*gl["MET1TXT"]) if "MET1TXT" in gl else None
@@ -392,9 +400,11 @@ def bodies_to_name(probe: Subckt) -> set[str]:
     return kinds
 
 
-def extract(gds: Path, topcell: str, run_dir: Path, rc: str = "nominal") -> Path:
+def extract(gds: Path, topcell: str, run_dir: Path, rc: str = "nominal",
+            pins: list[str] | None = None) -> Path:
     """Extract `topcell` of `gds` with parasitic R and C of the RC corner `rc` (RC_STYLES);
-    return the netlist path."""
+    return the netlist path. `pins`, when given, replaces the spec.yaml lookup of the pin names
+    (flatten)."""
     rc_style(rc)
     tool("magic")
     run_dir = Path(run_dir).resolve()
@@ -404,7 +414,7 @@ def extract(gds: Path, topcell: str, run_dir: Path, rc: str = "nominal") -> Path
             old.unlink()
 
     flat = run_dir / f"{topcell}.flat.gds"
-    pins, requests = flatten(Path(gds), topcell, flat)
+    pins, requests = flatten(Path(gds), topcell, flat, pins)
     probe = read_subckt(_run_magic(run_dir, flat, topcell, "probe", pins, [],
                                    f"{topcell}.probe.spice"), topcell)
     kinds = bodies_to_name(probe)

@@ -101,6 +101,8 @@ def _extract(layout: db.Layout, cell: str, pins: list[str]) -> tuple[list[Label]
     top = flat.create_cell(cell)
     top.copy_tree(layout.cell(cell))
     top.flatten(True)
+    # a taller slice's rails of one supply, joined as a column joins them (no-op for one row)
+    L.supply_spines(flat, top, L.slice_rows(cell))
 
     def index(name: str) -> int:
         ld = L.layer(name)

@@ -4,8 +4,9 @@
     python -m flindra.sheets --check [LAB ...]    exit 1 if a committed sheet.md differs from a
                                                   fresh render (or is missing)
 
-Every number of a sheet is read from spec.yaml or rules/sg13g2.yaml at render time through the
-helpers below; none is typed into a template. Each helper returns a `Num` that prints its value
+Every number of a sheet is read from spec.yaml, rules/sg13g2.yaml or (a lab that has one) the
+lab's measured figures labs/<lab>/compare.yaml at render time through the helpers below; none is
+typed into a template. Each helper returns a `Num` that prints its value
 and carries the key it came from, so a template writes the key next to the number: in a table's
 `source` column (`Num.src`, `srcs()`) or as a "(from `KEY`)" tag in prose (`Num.tag`, `Num.u()`).
 tests/test_45_sheet.py reads every number of a rendered sheet back through those keys.
@@ -14,12 +15,18 @@ Sources are written in one small notation (the test evaluates it on its own):
     template.slice_width                a spec.yaml value, by its dotted path
     rules Act_b                         the value of a rules/sg13g2.yaml entry
     A × B, A − B                        product, difference of two such sources
+    A × B − C                           a product less a third source (e.g. a y measured down
+                                        from the top edge of a taller slice)
     A / 2                               half of a source
     rules Act_b / 2, up to kit.grid_um  half of a rule value, rounded up onto the kit's grid
     sum of labs.lab1.marks              the sum of a mapping's values
+    compare cells.X.corners.tt.fmax_ghz a value of labs/<lab>/compare.yaml (written by `make
+                                        compare`), by its dotted path; a list item by its index
+                                        (cells.X.corners.ss.leakage_cases.0.p_nw)
 
-A key missing from the spec or the rules is an error (jinja2 StrictUndefined, or CheckError from
-a helper), never an empty cell. Values are exact decimals (from the YAML text of each number), so
+A key missing from the spec, the rules or compare.yaml, or a compare.yaml that is missing or
+unreadable when a template reads it, is an error (jinja2 StrictUndefined, or CheckError from a
+helper), never an empty cell. Values are exact decimals (from the YAML text of each number), so
 a derived value is printed exactly, without rounding.
 """
 from __future__ import annotations
@@ -32,6 +39,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import jinja2
+import yaml
 
 from flindra import config
 from flindra.config import REPO, CheckError
@@ -39,6 +47,7 @@ from flindra.config import REPO, CheckError
 LABS = REPO / "labs"
 TEMPLATE_NAME = "sheet.md.j2"
 SHEET_NAME = "sheet.md"
+COMPARE_NAME = "compare.yaml"     # a lab's measured figures (flindra/compare.py, `make compare`)
 MAX_PLACES = 6      # a value needing more decimals than this cannot be printed exactly
 
 
@@ -90,22 +99,58 @@ class Num:
 
 
 def _lookup(tree: dict, path: str, what: str):
+    """The value at a dotted path: mapping keys, and list items by their index."""
     node = tree
     for part in path.split("."):
-        if not isinstance(node, dict) or part not in node:
+        if isinstance(node, list) and part.isdigit() and int(part) < len(node):
+            node = node[int(part)]
+        elif isinstance(node, dict) and part in node:
+            node = node[part]
+        else:
             raise CheckError(f"{what} has no {path!r} (missing {part!r})")
-        node = node[part]
     return node
 
 
 class Sources:
-    """The helpers a sheet template calls, bound to one spec, one rule table and one lab."""
+    """The helpers a sheet template calls, bound to one spec, one rule table and one lab (and
+    the lab's compare.yaml, read when first asked for)."""
 
-    def __init__(self, spec: dict, rules: dict, lab: str):
+    def __init__(self, spec: dict, rules: dict, lab: str, compare: dict | None = None,
+                 compare_file: Path | None = None):
         self.spec, self.rules, self.lab = spec, rules, lab
         if lab not in _lookup(spec, "labs", "spec"):
             raise CheckError(f"spec.yaml has no lab {lab!r}")
         self.cell = _lookup(spec, f"labs.{lab}.cell", "spec")
+        self._compare, self.compare_file = compare, compare_file
+
+    def compare(self) -> dict:
+        """The lab's compare.yaml (read when a template first asks for a value of it)."""
+        if self._compare is None:
+            path = self.compare_file
+            if path is None or not path.is_file():
+                raise CheckError(f"{path}: missing (the sheet reads the measured figures of "
+                                 "`make compare`)")
+            try:
+                data = yaml.safe_load(path.read_text())
+            except yaml.YAMLError as exc:
+                raise CheckError(f"{path}: not readable YAML: {exc}") from exc
+            if not isinstance(data, dict):
+                raise CheckError(f"{path}: not a mapping")
+            self._compare = data
+        return self._compare
+
+    def c(self, path: str, places: int | None = None) -> Num:
+        """A value of the lab's compare.yaml by dotted path; source `compare PATH`. Integers
+        print without decimals, others with at least two (or `places`)."""
+        raw = _lookup(self.compare(), path, "compare.yaml")
+        value = _dec(raw, f"compare {path}")
+        if places is None:
+            places = 0 if isinstance(raw, int) else 2
+        return Num(value, f"compare {path}", places)
+
+    def cs(self, path: str):
+        """A compare.yaml value that is not a number (the command, the commit, a flag, a list)."""
+        return _lookup(self.compare(), path, "compare.yaml")
 
     def n(self, path: str, places: int | None = None) -> Num:
         """A spec value by dotted path. Integers print without decimals, others with at least
@@ -177,7 +222,7 @@ class Sources:
             "lab": _lookup(self.spec, f"labs.{self.lab}", "spec"),
             "n": self.n, "lab_n": self.lab_n, "cell_n": self.cell_n, "s": self.s,
             "r": self.r, "rule_name": self.rule_name, "half": self.half, "half_up": self.half_up,
-            "total": self.total, "srcs": self.srcs, "row": self.row,
+            "total": self.total, "srcs": self.srcs, "row": self.row, "c": self.c, "cs": self.cs,
         }
 
 
@@ -207,24 +252,32 @@ def _compile(text: str) -> jinja2.Template:
     return env.from_string(text)
 
 
+def compare_path(lab: str, labs_dir: Path = LABS) -> Path:
+    return Path(labs_dir) / lab / COMPARE_NAME
+
+
 def render(lab: str, spec: dict | None = None, rules: dict | None = None,
-           labs_dir: Path = LABS) -> str:
-    """The sheet of `lab` as Markdown text. spec/rules default to config.spec()/config.rules().
+           labs_dir: Path = LABS, compare: dict | None = None) -> str:
+    """The sheet of `lab` as Markdown text. spec/rules default to config.spec()/config.rules(),
+    compare to labs_dir/<lab>/compare.yaml (read only if the template asks for its values).
 
     CheckError for a missing template, a template that does not parse, a key missing from the
-    spec or the rules, or a value that is not a number where a number is read."""
+    spec, the rules or compare.yaml, a missing compare.yaml the template reads, or a value that
+    is not a number where a number is read."""
     src = template_path(lab, labs_dir)
     if not src.is_file():
         raise CheckError(f"no sheet template for {lab}: {src}")
     helpers = Sources(config.spec() if spec is None else spec,
-                      config.rules() if rules is None else rules, lab)
+                      config.rules() if rules is None else rules, lab,
+                      compare=compare, compare_file=compare_path(lab, labs_dir))
     try:
         tmpl = _compile(src.read_text())
         text = tmpl.render(**helpers.context())
     except jinja2.TemplateSyntaxError as exc:
         raise CheckError(f"{src}: line {exc.lineno}: {exc.message}") from exc
     except jinja2.UndefinedError as exc:
-        raise CheckError(f"{src}: {exc.message} (a key missing from the spec or the rules?)") from exc
+        raise CheckError(f"{src}: {exc.message} (a key missing from the spec, the rules or "
+                         "compare.yaml?)") from exc
     if not text.endswith("\n"):
         text += "\n"
     return text

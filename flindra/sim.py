@@ -106,22 +106,41 @@ def _fmt(x: float) -> str:
 # --------------------------------------------------------------------------------------------
 # rendering and running
 
-def dut_nodes(ports: list[str], cell: str) -> str:
-    missing = [p for p in REQUIRED_PORTS if p not in ports]
+def bench_nodes(ports: list[str], cell: str, bench_net: dict[str, str], required,
+                bench: str = "bench") -> str:
+    """The bench nodes of a DUT's ports, by port name (shared by every bench of the package)."""
+    missing = [p for p in required if p not in ports]
     if missing:
         raise CheckError(f"{cell} has no port(s) {', '.join(missing)} (ports: {' '.join(ports)})")
-    unknown = [p for p in ports if p not in BENCH_NET]
+    unknown = [p for p in ports if p not in bench_net]
     if unknown:
-        raise CheckError(f"{cell} has port(s) the bench cannot connect: {', '.join(unknown)}")
+        raise CheckError(f"{cell} has port(s) the {bench} cannot connect: {', '.join(unknown)}")
     if len(set(ports)) != len(ports):
         raise CheckError(f"{cell} lists a port twice: {' '.join(ports)}")
-    return " ".join(BENCH_NET[p] for p in ports)
+    return " ".join(bench_net[p] for p in ports)
+
+
+def dut_nodes(ports: list[str], cell: str) -> str:
+    return bench_nodes(ports, cell, BENCH_NET, REQUIRED_PORTS)
+
+
+def render_bench(template: str, values: dict, deck: Path) -> Path:
+    """Render benches/<template> with values (jinja2, every name required) into deck."""
+    import jinja2
+
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCHES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    try:
+        text = env.get_template(template).render(**values)
+    except jinja2.TemplateError as exc:
+        raise CheckError(f"bench {template}: {exc}") from exc
+    deck = Path(deck)
+    deck.write_text(text)
+    return deck
 
 
 def render(netlist: Path, cell: str, corner: str, method: str, run_dir: Path) -> Path:
     """Write the bench deck of `method` for `cell` at `corner` into run_dir; return its path."""
-    import jinja2
-
     if method not in TEMPLATES:
         raise CheckError(f"unknown method {method!r}; methods: {', '.join(TEMPLATES)}")
     netlist = Path(netlist).resolve()
@@ -139,15 +158,7 @@ def render(netlist: Path, cell: str, corner: str, method: str, run_dir: Path) ->
         "dc_step_mv": _fmt(b["dc_step_mv"]), "dc_step_v": _fmt(b["dc_step_mv"] / 1000.0),
         "rshunt": _fmt(RSHUNT_OHM),
     }
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCHES)),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    try:
-        text = env.get_template(TEMPLATES[method]).render(**values)
-    except jinja2.TemplateError as exc:
-        raise CheckError(f"bench {TEMPLATES[method]}: {exc}") from exc
-    deck = run_dir / f"{cell}_{corner}_{method}.spice"
-    deck.write_text(text)
-    return deck
+    return render_bench(TEMPLATES[method], values, run_dir / f"{cell}_{corner}_{method}.spice")
 
 
 def run_ngspice(deck: Path) -> str:
@@ -177,8 +188,10 @@ def run_ngspice(deck: Path) -> str:
     return out
 
 
-def parse_results(text: str, keys, where: str = "ngspice output") -> dict[str, float]:
-    """Values of the FLINDRA_RESULT lines; every key must be there once, finite."""
+def parse_results(text: str, keys, where: str = "ngspice output",
+                  allow_failed: bool = False) -> dict[str, float]:
+    """Values of the FLINDRA_RESULT lines; every key must be there once, finite. allow_failed:
+    a key printed without a value (a `.measure` that failed) gives None instead of an error."""
     found: dict[str, str] = {}
     for line in text.splitlines():
         m = _RESULT.match(line.strip())
@@ -191,6 +204,9 @@ def parse_results(text: str, keys, where: str = "ngspice output") -> dict[str, f
         if k not in found:
             raise CheckError(f"{where}: no value for {k}")
         raw = found[k]
+        if not raw and allow_failed:
+            values[k] = None
+            continue
         if not raw:
             raise CheckError(f"{where}: {k} was not measured (the measurement failed)")
         try:
@@ -268,14 +284,21 @@ def read_measurement(text: str, method: str, vdd: float, temp_c: float, ramp_s: 
     return {"vth": r["vth"], "vtl": r["vtl"], "vh": r["vth"] - r["vtl"]}
 
 
-def measure(netlist: Path, cell: str, corner: str, method: str, run_dir: Path | None = None) -> dict:
-    """VTH, VTL and VH (V) of `cell` in `netlist` at `corner` by `method` ("ramp" or "dc")."""
+def run_folder(run_dir: Path | None, base: str, prefix: str) -> Path:
+    """The run folder of one bench: run_dir as given (made if missing), or a fresh folder under
+    runs/<base>/ named from prefix."""
     if run_dir is None:
-        base = RUNS / "sim"
-        base.mkdir(parents=True, exist_ok=True)
-        run_dir = Path(tempfile.mkdtemp(prefix=f"{cell}_{corner}_{method}_", dir=base))
+        where = RUNS / base
+        where.mkdir(parents=True, exist_ok=True)
+        run_dir = Path(tempfile.mkdtemp(prefix=prefix, dir=where))
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    return run_dir
+
+
+def measure(netlist: Path, cell: str, corner: str, method: str, run_dir: Path | None = None) -> dict:
+    """VTH, VTL and VH (V) of `cell` in `netlist` at `corner` by `method` ("ramp" or "dc")."""
+    run_dir = run_folder(run_dir, "sim", f"{cell}_{corner}_{method}_")
     for old in run_dir.glob(f"{cell}_{corner}_{method}.*"):
         old.unlink()
     deck = render(netlist, cell, corner, method, run_dir)

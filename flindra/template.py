@@ -20,6 +20,8 @@ from flindra.config import CheckError, spec
 METAL1, METAL1_TEXT = L.layer("Metal1"), L.layer("Metal1.text")
 METAL2 = L.layer("Metal2")
 NWELL, PSD = L.layer("NWell"), L.layer("pSD")
+ACTIV, TEXT = L.layer("Activ"), L.layer("TEXT")
+NWELL_TIE = "well"               # the kit LVS's ntap1 label (fl_tap.py, column.py)
 BODY_PINS = ("VPB", "VNB")
 
 
@@ -42,7 +44,10 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
     if abs(dbu - spec()["kit"]["dbu_um"]) > 1e-12:
         return items
 
-    w, h = L.um(t["slice_width"]), L.um(t["slice_height"])
+    rows = L.slice_rows(cell)
+    row_h = L.um(t["slice_height"])
+    w, h = L.um(t["slice_width"]), rows * row_h
+    tall = f" ({rows} rows)" if rows > 1 else ""
     half_rail = L.um(t["rail_width"] / 2)
     step = L.um(grid)
     pitch = L.um(t["x_grid"])
@@ -82,28 +87,64 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
     add("extent", outside == 0, f"{outside} shapes reach outside the slice frame")
 
     m1 = region(METAL1)
-    rails = {"bottom": db.Box(0, -half_rail, w, half_rail), "top": db.Box(0, h - half_rail, w, h + half_rail)}
+    # every row edge carries a rail; the bottom and top edges' rails reach half outside
+    rail_list = [(y, net, db.Box(0, y - half_rail, w, y + half_rail))
+                 for y, net in L.rail_nets(rows, row_h)]
+    rails = {"bottom": rail_list[0][2], "top": rail_list[-1][2]}
     inside = db.Region(db.Box(0, 0, w, h))
     outside_m1 = m1 - inside
     big = 10 * h
     beyond = {"bottom": db.Region(db.Box(-big, -big, w + big, 0)),
               "top": db.Region(db.Box(-big, h, w + big, h + big))}
     for side, box in rails.items():
-        net = t["rails"][side]
+        net = rail_list[0][1] if side == "bottom" else rail_list[-1][1]
         covered = (db.Region(box) - m1).is_empty()
         # beyond the slice edge Metal1 is the half-rail and nothing else
         exact = ((outside_m1 & beyond[side]) ^ (db.Region(box) - inside)).is_empty()
         ok = covered and exact
         add(f"{net} rail", ok, f"Metal1 {t['rail_width']} um rail centred on the {side} edge"
             + ("" if ok else ": missing, cut, or other Metal1 beyond the edge"))
+    for y, net, box in rail_list[1:-1]:
+        ok = (db.Region(box) - m1).is_empty()
+        add(f"{net} rail at y {y * dbu:.2f}", ok, f"Metal1 {t['rail_width']} um rail centred on "
+            f"the row edge at y {y * dbu:.2f} um" + ("" if ok else ": missing or cut"))
+
+    # NWell and pSD: each row's own edges (row j mirrored when odd), as in a one-row slice
+    want_nw, want_psd = db.Region(), db.Region()
+    for j in range(rows):
+        rt = L.row_trans(j, row_h)
+        want_nw.insert(db.Box(0, L.um(t["nwell_bottom"]), w, row_h).transformed(rt))
+        want_psd.insert(db.Box(0, L.um(t["psd_bottom"]), w, L.um(t["psd_top"])).transformed(rt))
+    want_nw.merge()
+    want_psd.merge()
+
+    def spans(r: db.Region) -> str:
+        return ", ".join(f"{b.bbox().bottom * dbu:.2f}..{b.bbox().top * dbu:.2f}" for b in r.each())
 
     nwell = region(NWELL)
-    want_nw = db.Region(db.Box(0, L.um(t["nwell_bottom"]), w, h))
-    add("NWell edge", (nwell ^ want_nw).is_empty(), f"NWell must be exactly x 0..{t['slice_width']}, y {t['nwell_bottom']}..{t['slice_height']}")
+    add("NWell edge", (nwell ^ want_nw).is_empty(), f"NWell must be exactly x 0..{t['slice_width']}, y {spans(want_nw)}{tall}")
 
     psd = region(PSD)
-    want_psd = db.Region(db.Box(0, L.um(t["psd_bottom"]), w, L.um(t["psd_top"])))
-    add("pSD edge", (psd ^ want_psd).is_empty(), f"pSD must be exactly x 0..{t['slice_width']}, y {t['psd_bottom']}..{t['psd_top']}")
+    # a taller slice's own N+ tie under an inner VDD rail has no pSD: only the rows' pSD is held
+    add("pSD edge", (psd ^ want_psd).is_empty(), f"pSD must be exactly x 0..{t['slice_width']}, y {spans(want_psd)}{tall}")
+
+    # NWell islands inside the slice (touching neither its bottom nor its top edge: a taller
+    # slice's NWell around an inner VDD rail) meet no tap slice of a column, so the slice ties
+    # each itself: an N+ tie (Activ outside pSD) under the kit's "well" TEXT label in the island
+    edges = db.Region(db.Box(0, -1, w, 1)) + db.Region(db.Box(0, h - 1, w, h + 1))
+    inner = [poly for poly in nwell.each() if not db.Region(poly).interacting(edges).count()]
+    if inner:
+        nplus = region(ACTIV) - psd
+        ties = [txt for txt in _texts(layout, top, TEXT) if txt[0].lower() == NWELL_TIE]
+        for poly in inner:
+            island = db.Region(poly)
+            tied = [p for _s, p in ties if island.interacting(db.Region(db.Box(p, p).enlarged(1))).count()
+                    and (nplus & island).interacting(db.Region(db.Box(p, p).enlarged(1))).count()]
+            bb = poly.bbox()
+            add(f"NWell tie y {bb.bottom * dbu:.2f}..{bb.top * dbu:.2f}", bool(tied),
+                f"the NWell island at y {bb.bottom * dbu:.2f}..{bb.top * dbu:.2f} um lies inside the "
+                f"slice: it needs its own N+ tie (Activ without pSD, contacted to its VDD rail) "
+                f"with a TEXT label '{NWELL_TIE}' on it ({len(tied)} found)")
 
     m2 = region(METAL2)
     pw = L.um(t["passthrough"]["width"])
@@ -114,13 +155,13 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
         track_boxes.insert(box)
         touching = m2.interacting(db.Region(box))
         ok = (touching ^ db.Region(box)).is_empty()
-        add(f"{name} pass-through", ok, f"Metal2 {t['passthrough']['width']} um wide at x {x}, y 0..{t['slice_height']}" + ("" if ok else ": missing, moved or joined"))
+        add(f"{name} pass-through", ok, f"Metal2 {t['passthrough']['width']} um wide at x {x}, y 0..{h * dbu:.2f}" + ("" if ok else ": missing, moved or joined"))
     stray = (m2 - track_boxes).interacting(db.Region(db.Box(0, -1, w, 0)) + db.Region(db.Box(0, h, w, h + 1)))
     add("Metal2 edges", stray.is_empty(), f"{stray.count()} other Metal2 shapes reach a slice edge")
 
     # side margins: every shape of the listed layers (Metal1 less the rails) keeps half of its
     # space rule from the left and right edges, so slices side by side in a row keep the rule
-    rail_region = db.Region(list(rails.values()))
+    rail_region = db.Region([box for _y, _n, box in rail_list])
     for lname, key in t["side_margins"].items():
         margin = side_margin(key)
         # within the slice's height: what reaches past the top or bottom edge is the rail and
@@ -143,7 +184,9 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
 
     # pins: a Metal1 text label per signal and supply pin, standing on Metal1; a supply's labels
     # all on its own rail
-    supply_rail = {net: rails[side] for side, net in t["rails"].items()}
+    supply_rail: dict[str, list[db.Box]] = {}
+    for _y, net, box in rail_list:
+        supply_rail.setdefault(net, []).append(box)
     labels: dict[str, list[db.Point]] = {}
     li = layout.find_layer(*METAL1_TEXT)
     if li is not None:
@@ -159,17 +202,33 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
         pts = labels.get(pin, [])
         on_metal = [p for p in pts if not (m1 & db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty()]
         if pin in supply_rail:
-            box = supply_rail[pin]
-            off = [p for p in pts if not box.contains(p)]
+            boxes = supply_rail[pin]
+            off = [p for p in pts if not any(b.contains(p) for b in boxes)]
             ok = len(on_metal) >= 1 and not off
             where = ", ".join(f"({p.x * dbu:.3f}, {p.y * dbu:.3f})" for p in off)
+            ys = " or ".join(f"{b.bottom * dbu:.3f}..{b.top * dbu:.3f}" for b in boxes)
+            box = boxes[0]
             add(f"pin {pin}", ok, f"Metal1 label {pin} on its rail, x {box.left * dbu:.3f}.."
-                f"{box.right * dbu:.3f}, y {box.bottom * dbu:.3f}..{box.top * dbu:.3f} um "
+                f"{box.right * dbu:.3f}, y {ys} um "
                 f"({len(pts)} labels, {len(on_metal)} on metal"
                 + (f", off the rail at {where} um)" if off else ")"))
         else:
             add(f"pin {pin}", len(on_metal) >= 1, f"Metal1 label {pin} on Metal1 ({len(pts)} labels, {len(on_metal)} on metal)")
     return items
+
+
+def _texts(layout: db.Layout, top: db.Cell, ld) -> list[tuple[str, db.Point]]:
+    li = layout.find_layer(*ld)
+    out = []
+    if li is None:
+        return out
+    it = top.begin_shapes_rec(li)
+    while not it.at_end():
+        if it.shape().is_text():
+            txt = it.shape().text.transformed(it.trans())
+            out.append((txt.string, db.Point(txt.x, txt.y)))
+        it.next()
+    return out
 
 
 def side_margin(key: str) -> int:

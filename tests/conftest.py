@@ -20,6 +20,13 @@ def ref_grade(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def ref_grade_lab3(tmp_path_factory):
+    run = tmp_path_factory.mktemp("grade_lab3_reference")
+    code, lines = grade.grade("lab3", None, run_root=run)
+    return SimpleNamespace(code=code, lines={line.name: line for line in lines}, run=run)
+
+
+@pytest.fixture(scope="session")
 def ref_runs(ref_grade):
     reports = sorted((ref_grade.run / "drc").glob("*_full.lyrdb"))
     logs = [p for p in (ref_grade.run / "lvs").glob("*.log") if not p.name.startswith("lvs_run_")]
@@ -66,3 +73,48 @@ def patch_header(patch: Path) -> dict:
             if line.startswith(key):
                 fields[key[:-1]] = [w.strip() for w in line[len(key):].split(",") if w.strip()]
     return fields
+
+
+CHECKS = {"DRC", "LVS", "BEHAVIOUR", "TEMPLATE"}
+
+
+def grade_faults(lab: str, faults: list[Path], factory) -> dict:
+    """Every fault patch of a lab graded once, each applied to a copy of the lab's reference
+    script in a run folder of its own, half the cores' worth at a time (each grade runs its DRC,
+    LVS and behaviour side by side). Returns {fault name: (exit code, {check: CheckLine})}."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+
+    from flindra.config import spec
+
+    cell = spec()["labs"][lab]["cell"]
+    rel = Path("cells") / cell / f"{cell}.py"
+
+    def one(patch: Path):
+        root = factory.mktemp(patch.stem)
+        (root / rel).parent.mkdir(parents=True)
+        (root / rel).write_bytes((REPO / rel).read_bytes())
+        apply_patch(patch, root)
+        code, lines = grade.grade(lab, root / rel, run_root=root / "run")
+        return code, {line.name: line for line in lines}
+
+    workers = max(1, (os.cpu_count() or 2) // 2)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {p.stem: pool.submit(one, p) for p in faults}
+        return {name: f.result() for name, f in futures.items()}
+
+
+def assert_fault_graded(patch: Path, graded: tuple) -> None:
+    """A fault loses marks in the checks its header names and keeps the others, as a miss with
+    exit code 0 and no ERROR."""
+    header = patch_header(patch)
+    lose, keep = set(header["Must lose marks"]), set(header["Must keep marks"])
+    assert lose and lose | keep == CHECKS and not lose & keep, header
+    code, by_name = graded
+    rendered = [line.render() for line in by_name.values()]
+    assert code == 0, rendered
+    assert not any(line.error for line in by_name.values()), rendered
+    for name in lose:
+        assert by_name[name].score < by_name[name].max, by_name[name].render()
+    for name in keep:
+        assert by_name[name].score == by_name[name].max, by_name[name].render()

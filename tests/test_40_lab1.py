@@ -3,22 +3,17 @@ labs/lab1/faults/) loses marks in the checks its header names and keeps the othe
 with exit code 0 and no ERROR; a submission's own failures (a script that crashes, writes nothing
 or writes a GDS KLayout cannot read, a wrong top cell) are misses too; a script the grader cannot
 find is an ERROR."""
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import apply_patch, patch_header
+from conftest import CHECKS, assert_fault_graded, grade_faults
 from flindra import grade
 from flindra.config import REPO, spec
 
 FAULTS = sorted((REPO / "labs" / "lab1" / "faults").glob("*.patch"))
-CHECKS = {"DRC", "LVS", "BEHAVIOUR", "TEMPLATE"}
 CELL = spec()["labs"]["lab1"]["cell"]
-REL = Path("cells") / CELL / f"{CELL}.py"
 
 
 def test_reference_full_marks(ref_grade):
@@ -40,38 +35,14 @@ def test_faults_exist():
         "vdd_label_on_a_pad", "vss_label_on_inner_net"]
 
 
-def _grade_fault(patch: Path, root: Path):
-    (root / REL).parent.mkdir(parents=True)
-    (root / REL).write_bytes((REPO / REL).read_bytes())
-    apply_patch(patch, root)
-    code, lines = grade.grade("lab1", root / REL, run_root=root / "run")
-    return code, {line.name: line for line in lines}
-
-
 @pytest.fixture(scope="module")
 def fault_grades(tmp_path_factory):
-    """Every fault graded once, each in a run folder of its own, half the cores' worth at a time
-    (each grade runs its DRC, LVS and behaviour side by side)."""
-    roots = {p.stem: tmp_path_factory.mktemp(p.stem) for p in FAULTS}
-    workers = max(1, (os.cpu_count() or 2) // 2)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {p.stem: pool.submit(_grade_fault, p, roots[p.stem]) for p in FAULTS}
-        return {name: f.result() for name, f in futures.items()}
+    return grade_faults("lab1", FAULTS, tmp_path_factory)
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=[p.stem for p in FAULTS])
 def test_fault_loses_marks(patch, fault_grades):
-    header = patch_header(patch)
-    lose, keep = set(header["Must lose marks"]), set(header["Must keep marks"])
-    assert lose and lose | keep == CHECKS and not lose & keep, header
-    code, by_name = fault_grades[patch.stem]
-    rendered = [line.render() for line in by_name.values()]
-    assert code == 0, rendered
-    assert not any(line.error for line in by_name.values()), rendered
-    for name in lose:
-        assert by_name[name].score < by_name[name].max, by_name[name].render()
-    for name in keep:
-        assert by_name[name].score == by_name[name].max, by_name[name].render()
+    assert_fault_graded(patch, fault_grades[patch.stem])
 
 
 def test_reasons_a_student_can_act_on(fault_grades):

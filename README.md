@@ -15,6 +15,10 @@ make grade      # grades the lab-1 reference solution and prints the per-check t
 make test       # the test suite
 ```
 
+`make grade LAB=lab3` grades the lab-3 reference (the TSPC divide-by-2 `fl_tspc_div2_x1`);
+`make compare` sets it beside the kit's `sg13g2_dfrbp_1` on the divider bench and writes
+[labs/lab3/compare.yaml](labs/lab3/compare.yaml).
+
 `make sheets` renders the labs' task sheets (Markdown) from their jinja2 templates.
 
 `make grade LAB=lab1 SUBMISSION=path/to/script.py` grades another script. The same entry point
@@ -23,7 +27,8 @@ uses, runs `make test` and prints [UNMET.md](UNMET.md).
 
 Sign-off steps of a cell's reference layout, each a module and a make target, the same checks as
 the grader's (drc: the lab block; lvs: the slice alone and the column), each exiting 1 on a miss
-and 2 on an error: `make column|drc|lvs|pex|sim CELL=fl_schm_inv_x1` (run folders under `runs/`).
+and 2 on an error: `make column|drc|lvs|pex|sim CELL=fl_schm_inv_x1` (or `CELL=fl_tspc_div2_x1`;
+run folders under `runs/`).
 
 ## Writing a lab script (the contract)
 
@@ -84,16 +89,36 @@ VDD label on the A pad; the VSS label on an inner net; an Activ island drawn out
 edge; the CLK pass-through off its track; the feedback source node cut; a Metal1 sliver under
 M1.a.
 
+The checks of lab 3 (`fl_tspc_div2_x1`, a slice of two rows, docs/template.md "Taller slices")
+are lab 1's, with the lab column and block of a two-row slice, and this BEHAVIOUR (the step of
+the lab's kind, `flindra/grade.py` `BEHAVIOUR_KINDS`; the rest is shared): the pin labels, the
+slice extracted at tt and ss, then at each corner the divider bench (`flindra/divider.py`,
+`benches/div2_tran.spice.j2`): CLK from a pulse source with spec.yaml's edge, Q loaded with
+spec.yaml's load. "Divides correctly" at a frequency: after the settling periods, over the
+measured periods, Q crosses VDD/2 once per CLK period, reaches both rails within the margin in
+every half period, and Q sampled at a fixed phase of each period equals what the cell's Verilog
+model (`cells/fl_tspc_div2_x1/fl_tspc_div2_x1.v`) gives in Icarus for the same stimulus, started
+with Q low or high. fmax: the highest such frequency, by bisection on log f with a fixed count of
+steps. Full marks when at every corner fmax is at or above the pass mark
+(`labs.lab3.limits.fmax_pass_ratio` times the kit cell's fmax, `kit_fmax_ghz`) and the slice
+divides at `labs.lab3.bench.f_low_hz`. The task sheet is [labs/lab3/sheet.md](labs/lab3/sheet.md);
+the faults in `labs/lab3/faults/` (`tests/test_42_lab3.py`): the QB-to-D feedback cut, stage 3's
+clock on QB, a long wire and drain islands on Y (BEHAVIOUR only), the RST pass-through off its
+track.
+
 ## Layout of the repository
 
 - `spec.yaml`: corners, template, pin orders, lab limits; `rules/sg13g2.yaml`: the kit rules the
   generators read, each naming its kit rule.
 - `cells/<cell>/`: hand CDL and klayout.db generator script per cell.
 - `flindra/`: the package (`config`, `layout`, `column`, `drc`, `lvs`, `cdl`, `pins`, `pex`,
-  `sim`, `template`, `grade`, `sheets`).
+  `sim` (hysteresis), `divider` (the divide-by-2 bench and lab-3 verdict), `kitref` and
+  `compare` (the kit cell beside ours), `crosscheck` (second methods), `template`, `grade`,
+  `sheets`).
 - `benches/`: jinja2 SPICE bench templates; `magic/`: the extraction Tcl.
-- `labs/lab1/`: the task sheet (`sheet.md.j2`, rendered `sheet.md`) and `faults/`, deliberate
-  faulty submissions (patches) and the checks each must lose.
+- `labs/lab1/`, `labs/lab3/`: the task sheet (`sheet.md.j2`, rendered `sheet.md`) and `faults/`,
+  deliberate faulty submissions (patches) and the checks each must lose; `labs/lab3/compare.yaml`
+  the comparison with the kit cell (`make compare`).
 - `tests/`: ordered bottom-up: rules and spec, sign-off tools, cells, columns, labs.
 
 ## Measured
@@ -115,3 +140,33 @@ Each figure names the run that made it.
 
   against the limits of spec.yaml `labs.lab1.limits` (hysteresis at least 0.20 VDD, VTL at
   least 0.25 VDD, VTH at most 0.75 VDD, centre within 0.06 VDD of VDD/2).
+
+### Lab 3: fl_tspc_div2_x1 beside sg13g2_dfrbp_1
+
+`make compare` at commit COMMIT (figures in [labs/lab3/compare.yaml](labs/lab3/compare.yaml)):
+both cells extracted by the same Magic flow at each corner's RC pair, on the same divider bench
+(`labs.lab3.bench`: CLK edge 30 ps, Q load 6.2 fF), the kit cell wired as a divide-by-2 (Q_N to
+D, RESET_B to VDD; it enters no library of ours).
+
+| figure | fl_tspc_div2_x1 | sg13g2_dfrbp_1 | ratio |
+|---|---|---|---|
+| fmax, tt (mos_tt, 1.20 V, 27 C, RC nominal) | 7.229 GHz | 2.653 GHz | 2.725 |
+| fmax, ss (mos_ss, 1.08 V, 125 C, RC hrhc) | 4.362 GHz | 1.576 GHz | 2.768 |
+| energy per CLK cycle drawn from VDD, 1 GHz, tt | 24.6 fJ | 68.134 fJ | 0.361 |
+| CLK input capacitance, edge charge / slow ramp, tt | 6.462 / 5.939 fF | 4.248 / 4.249 fF | |
+| CLK input capacitance, edge charge / slow ramp, ss | 6.372 / 6.093 fF | 4.097 / 4.098 fF | |
+| static power with CLK held (greatest of 4 cases), tt | 12754 nW, state not held | 0.653 nW | |
+| static power with CLK held (greatest of 4 cases), ss | 5154 nW, state not held | 3.144 nW | |
+| area (placement boundary) | 32.66 um2 (4.32 x 7.56) | 52.62 um2 (13.92 x 3.78) | 0.621 |
+
+- The project's target, 2 x the kit cell's fmax at every corner (`labs.lab3.limits.target_ratio`),
+  is met at both corners. The lab's pass mark (`fmax_pass_ratio`: 2.50 tt, 2.61 ss) is the hand
+  CDL's fmax with a wiring allowance of 2.4 fF on each internal net, over the kit's fmax.
+- The TSPC is a dynamic circuit: with CLK held it keeps no state (in two of the four cases at
+  each corner Q was not where it was set after the 1 ms hold), and with CLK held high its supply
+  current rises to microwatts, also in the case where Q held (which node drifts was not looked
+  at). The row is the measurement, not a leakage figure: the cell is meant to be clocked; see
+  UNMET.md. The kit cell's four cases agree with its own Liberty leakage within 6 %
+  (tests/test_44_compare_figures.py).
+- Second methods: fmax again at 0.95 x and 1.10 x with ngspice's own `.measure` deciding the
+  division, energy by a second integration (flindra/crosscheck.py, tests/test_43_lab3_compare.py).

@@ -75,6 +75,50 @@ is N+ Activ and keeps half of Act.b (0.105 um) from the right edge, so that a ne
 keeps Act.b. 0.31 + 3.90 + 0.105 = 4.315 um, the next multiple of 0.48 is 4.32 um. The script
 derives all of this from rule values and refuses to draw if the slice is too narrow.
 
+## Taller slices
+
+A cell that does not fit one slice is a *taller slice*: k rows of the slice height (spec.yaml
+`cells.<cell>.rows`), the same width, one placement boundary of 4.32 x (k x 3.78) um. Row 0 is
+drawn as a one-row slice in R0; row 1 is mirrored above it (MX), row 2 as row 0, and so on, so
+the rails alternate VSS, VDD, VSS, ... up the slice and neighbouring rows share a rail. Each row
+has the frame's NWell and pSD edges in its own orientation; the Metal2 pass-throughs run over the
+full height at their tracks; every row edge carries a 0.44 um Metal1 rail, and only the bottom
+and top rails reach half outside the slice. `flindra/layout.py` draws a row in its own frame
+(`Slice.row(j)`), and the template check holds the edges row by row.
+
+`fl_tspc_div2_x1` is two rows (VSS, VDD, VSS). In one row of 4.32 um its nets cross: with
+Metal1 as the only wiring layer inside a slice (no Metal2, no Via1), the drain lines of QB and Y
+each span the row's wiring channel and each must reach the other's side; no one-row floor plan
+was found in the time given to it (not a proof that none exists). Two rows give three poly
+lines that cross under the middle rail (QB, CLK, X) and a channel per row.
+
+How two rows change the NWell islands:
+
+- The NWells of rows 0 and 1 meet across the middle VDD rail: one island (y 1.70..5.86 um),
+  inside the slice and touching neither of its edges. No tap slice of a column can reach it,
+  so **the slice ties it itself**: an N+ tie under the middle rail, one contact row high,
+  between the two rows' pSD (their edges at 3.60 and 3.96 um leave pSD.d1 = 0.03 um on each
+  side of the tie's Activ at 3.63..3.93 um), NW.e inside the NWell's side edge, contacted to
+  the rail, with the kit's TEXT label "well" (ntap1 for the kit LVS, `RNTAP VDD VPB ntap1 ...` in
+  the hand CDL). The template check holds it (item "NWell tie"); the column refuses an untied
+  island inside a slice as the slice's fault (a miss). The tie's size is the layout's, not the
+  circuit's: the kit LVS compares a tie's A and P within a relative 1e-6, so before each LVS run
+  the hand CDL's ntap1 line is sized as the slice draws its tie (`lvs.cdl_with_drawn_ties`, one
+  line per N+ region in the labelled NWell); a slice without a tie keeps the hand CDL's line and
+  loses LVS.
+- Its outer edges are VSS rails: the slice sits where a column's edge is VSS, in R0 or MX
+  (both give VSS, VDD, VSS). The tap slices of the column tie the substrate and the islands of
+  their own rows; the lab column is fl_tap MX, the slice R0, the slice MX, fl_tap R0 (the slice
+  in both orientations, meeting itself across a VSS rail).
+- The slice's two VSS rails are one net in a column (the column's VSS spine joins them). Where
+  a check sees the slice alone (the pin-label check, the LVS of the slice with its labels, the
+  Magic extraction), `layout.supply_spines` adds the same spine beside it first.
+- The tap policy is unchanged: every NWell island of a column holds a tie; a slice that holds
+  its own island's tie counts for it (`column.untapped_islands` reads where each slice's "well"
+  labels lie, row by row). LU.a and LU.b hold as before: inside the island the farthest P+
+  Activ is under 3 um from the tie, and the tap slices' P+ ties are within one slice height
+  plus two rows of every N+ Activ of the column (7.56 + 3.78 um, under 20 um).
+
 ## Side by side
 
 The SITE lets a placer put slices side by side in rows, every slice of a row in the same
@@ -132,6 +176,11 @@ S MX, S R0, T MX (the lab column) and C2 = S R0, T MX, T R0, S MX, so the rows a
 S|S|T (MX), S|S|T (R0), T|T|S (MX): the slice stands beside itself, left and right of a tap, and
 a tap beside a tap, each in R0 and in MX, and the outer columns keep the lone-column edges. LVS
 runs on the single lab column and on the slice alone; a block has no flat copy or CDL.
+
+For a slice of two rows the lab block is four columns C1, C1, CT, C1 with C1 = T MX, S R0, S MX,
+T R0 (its lab column) and CT six tap slices (MX, R0, ...): rows T|T|T|T, then four rows of
+S|S|T|S, then T|T|T|T, so the slice stands beside itself, left and right of a tap slice and at
+both outer edges, placed R0 and MX, and its inner NWell islands meet the taps of column 2.
 
 ## Tap policy and N
 
