@@ -141,9 +141,13 @@ Each figure names the run that made it.
   against the limits of spec.yaml `labs.lab1.limits` (hysteresis at least 0.20 VDD, VTL at
   least 0.25 VDD, VTH at most 0.75 VDD, centre within 0.06 VDD of VDD/2).
 
+- `make grade LAB=lab3` at commit a4abc26: 45 s wall, 100/100; the lab-3 reference's BEHAVIOUR
+  line: tt fmax 7.23 GHz (2.72 x the kit cell's 2.65 GHz, pass mark 6.63 GHz), ss fmax 4.36 GHz
+  (2.77 x 1.58 GHz, pass mark 4.11 GHz), divides at 1 MHz at both corners.
+
 ### Lab 3: fl_tspc_div2_x1 beside sg13g2_dfrbp_1
 
-`make compare` at commit COMMIT (figures in [labs/lab3/compare.yaml](labs/lab3/compare.yaml)):
+`make compare` at commit a4abc26 (figures in [labs/lab3/compare.yaml](labs/lab3/compare.yaml)):
 both cells extracted by the same Magic flow at each corner's RC pair, on the same divider bench
 (`labs.lab3.bench`: CLK edge 30 ps, Q load 6.2 fF), the kit cell wired as a divide-by-2 (Q_N to
 D, RESET_B to VDD; it enters no library of ours).

@@ -388,7 +388,7 @@ status when some line is an ERROR.
 `fl_tspc_div2_x1` as the project draws it (`cells/fl_tspc_div2_x1/fl_tspc_div2_x1.py`) beside the kit's
 `sg13g2_dfrbp_1` wired as a divider, both extracted by the same Magic flow at each corner's RC
 and run on the same benches. The figures are those of the run `make compare (python -m flindra.compare runs/compare labs/lab3/compare.yaml)` at commit
-`819ccc7 + uncommitted changes` (`labs/lab3/compare.yaml`, its fields `command` and `commit`).
+`a4abc26` (`labs/lab3/compare.yaml`, its fields `command` and `commit`).
 fmax is found as the grader finds it (above).
 
 | quantity | `fl_tspc_div2_x1` | `sg13g2_dfrbp_1` | unit | source |
@@ -441,7 +441,7 @@ slice's dynamic nodes have no keeper; which node drifted was not examined). The 
 power of such a case is that of the state the circuit drifted to, not of the state it was set to
 hold:
 
-- CLK held low, Q set high: 81.8752 nW (from `compare cells.fl_tspc_div2_x1.corners.tt.leakage_cases.1.p_nw`).
+- CLK held low, Q set high: 81.8753 nW (from `compare cells.fl_tspc_div2_x1.corners.tt.leakage_cases.1.p_nw`).
 - CLK held high, Q set low: 12754.44 nW (from `compare cells.fl_tspc_div2_x1.corners.tt.leakage_cases.3.p_nw`). The greatest of the four cases is this figure, the table's static power for this cell at tt; a case in which Q held draws the same (CLK held high, Q set high).
 
 **`fl_tspc_div2_x1` at ss did not hold its state with CLK held.** In the cases below,
