@@ -125,11 +125,12 @@ track.
 
 Each figure names the run that made it.
 
-- `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run` at commit fcabf0e, on the
-  8-core machine of this project's kind: green, 380 tests, 495 s wall (457 s of them pytest, the
-  rest the venv from PyPI). The eight lab-1 faults are graded four at a time (half the cores);
-  most other kit steps run one after another. Not yet run on a 2-core machine, where the faults
-  are graded one at a time.
+- `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run` at commit 00859bb, on the
+  8-core machine of this project's kind: green, 763 tests, 830 s wall (766 s of them pytest, the
+  rest the venv from PyPI). The lab-1 faults and the lab-3 faults are each graded four at a time
+  (half the cores); the lab-3 comparison measurements (tests/test_43) run three at a time; most
+  other kit steps run one after another. Not yet run on a 2-core machine, where the faults are
+  graded one at a time.
 - `make grade` at commit fcabf0e: 40 s wall (DRC, LVS and BEHAVIOUR side by side), 100/100; the
   lab-1 reference (extracted slice, ramp method):
 

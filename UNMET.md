@@ -20,6 +20,7 @@ release is cut while it holds a row.
 ## Sign-off not yet run
 | item | reason |
 |---|---|
+| the kit's `pre_layout` in extracted netlists (../shared/kit-notes.md) | not decided: every extracted netlist (and every schematic bench) runs with the kit's default pre_layout=1, which may count part of the gate-overlap capacitance twice after extraction. Measured on the divider bench at tt, commit 00859bb (`python -m flindra.divider fmax NETLIST CELL tt DIR` on the extracted netlists of `make grade LAB=lab3` and `make compare`, with `pre_layout=0` appended to every MOS line): fl_tspc_div2_x1 8.32 GHz against 7.23 GHz, sg13g2_dfrbp_1 3.22 GHz against 2.65 GHz, so the fmax ratio is 2.58 against 2.72. Both sides of the comparison and the pass marks use 1 |
 | full DRC with density on the fl_clkin capstone | the capstone does not exist; cell-level DRC runs with `--no_density` (a lone cell or small column fails density by nature) |
 | routed-block test (cells placed and routed in a real block) | not built: needs LEF and Liberty views |
 | fl_tspc_div2_x1 across corners beyond tt and ss (fmax, lowest frequency) | only tt and ss are in spec.yaml; the lowest dividing frequency was searched on the schematic at ss 125 C only (about 76 kHz, spec.yaml labs.lab3.bench.f_low_hz comment), not on the extracted slice |
