@@ -223,33 +223,13 @@ NWELL_TIE_LABEL = "well"          # the kit LVS's ntap1 label (TEXT layer), see 
 
 def _tie_rows(ly: db.Layout, cell: db.Cell, rows: int) -> frozenset:
     """The rows (as drawn) whose area holds the kit's NWell-tie label."""
-    li = ly.find_layer(*L.layer("TEXT"))
-    out: set[int] = set()
-    if li is None:
-        return frozenset()
     h = L.tpl("slice_height")
-    it = cell.begin_shapes_rec(li)
-    while not it.at_end():
-        if it.shape().is_text() and it.shape().text.string.lower() == NWELL_TIE_LABEL:
-            y = it.shape().text.transformed(it.trans()).y
-            out.add(min(max(y // h, 0), rows - 1))
-        it.next()
-    return frozenset(out)
+    return frozenset(min(max(p.y // h, 0), rows - 1) for s, p in L.texts(ly, cell, "TEXT")
+                     if s.lower() == NWELL_TIE_LABEL)
 
 
 def _pin_labels(ly: db.Layout, cell: db.Cell) -> list[tuple[str, db.Point]]:
-    out = []
-    for lname in ("Metal1.text", "Metal2.text"):
-        li = ly.find_layer(*L.layer(lname))
-        if li is None:
-            continue
-        it = cell.begin_shapes_rec(li)
-        while not it.at_end():
-            if it.shape().is_text():
-                t = it.shape().text.transformed(it.trans())
-                out.append((t.string, db.Point(t.x, t.y)))
-            it.next()
-    return out
+    return L.texts(ly, cell, "Metal1.text") + L.texts(ly, cell, "Metal2.text")
 
 
 def build(cells: list[tuple[Path | str, str]], top: str = "fl_column") -> Column:

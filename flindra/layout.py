@@ -344,6 +344,22 @@ class Slice:
         return path
 
 
+def texts(layout: db.Layout, cell: db.Cell, lname: str) -> list[tuple[str, db.Point]]:
+    """(string, position in the cell's frame) of every text label on the kit layer `lname`
+    ("Metal1.text", "TEXT") in `cell` and below it; none if the layout has no such layer."""
+    li = layout.find_layer(*layer(lname))
+    out: list[tuple[str, db.Point]] = []
+    if li is None:
+        return out
+    it = cell.begin_shapes_rec(li)
+    while not it.at_end():
+        if it.shape().is_text():
+            t = it.shape().text.transformed(it.trans())
+            out.append((t.string, db.Point(t.x, t.y)))
+        it.next()
+    return out
+
+
 def slice_rows(cell: str) -> int:
     """How many rows of the slice height a cell's slice is tall (spec.yaml cells.<cell>.rows,
     1 if the cell has none or is not in spec.yaml)."""

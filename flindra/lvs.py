@@ -136,15 +136,8 @@ def drawn_nwell_ties(layout: db.Layout, cell: str) -> list[tuple[float, float]]:
         li = layout.find_layer(*L.layer(name))
         return db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
 
-    labels = []
-    li = layout.find_layer(*L.layer("TEXT"))
-    if li is not None:
-        it = top.begin_shapes_rec(li)
-        while not it.at_end():
-            if it.shape().is_text() and it.shape().text.string.lower() == "well":
-                t = it.shape().text.transformed(it.trans())
-                labels.append(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))
-            it.next()
+    labels = [db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)
+              for s, p in L.texts(layout, top, "TEXT") if s.lower() == "well"]
     wells = region("NWell").interacting(db.Region(labels)) if labels else db.Region()
     ties = ((region("Activ") - region("pSD")) & wells).merged()
     d = layout.dbu

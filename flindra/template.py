@@ -20,7 +20,7 @@ from flindra.config import CheckError, spec
 METAL1, METAL1_TEXT = L.layer("Metal1"), L.layer("Metal1.text")
 METAL2 = L.layer("Metal2")
 NWELL, PSD = L.layer("NWell"), L.layer("pSD")
-ACTIV, TEXT = L.layer("Activ"), L.layer("TEXT")
+ACTIV = L.layer("Activ")
 NWELL_TIE = "well"               # the kit LVS's ntap1 label (fl_tap.py, column.py)
 BODY_PINS = ("VPB", "VNB")
 
@@ -135,7 +135,7 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
     inner = [poly for poly in nwell.each() if not db.Region(poly).interacting(edges).count()]
     if inner:
         nplus = region(ACTIV) - psd
-        ties = [txt for txt in _texts(layout, top, TEXT) if txt[0].lower() == NWELL_TIE]
+        ties = [txt for txt in L.texts(layout, top, "TEXT") if txt[0].lower() == NWELL_TIE]
         for poly in inner:
             island = db.Region(poly)
             tied = [p for _s, p in ties if island.interacting(db.Region(db.Box(p, p).enlarged(1))).count()
@@ -188,14 +188,8 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
     for _y, net, box in rail_list:
         supply_rail.setdefault(net, []).append(box)
     labels: dict[str, list[db.Point]] = {}
-    li = layout.find_layer(*METAL1_TEXT)
-    if li is not None:
-        it = top.begin_shapes_rec(li)
-        while not it.at_end():
-            if it.shape().is_text():
-                txt = it.shape().text.transformed(it.trans())
-                labels.setdefault(txt.string, []).append(db.Point(txt.x, txt.y))
-            it.next()
+    for string, p in L.texts(layout, top, "Metal1.text"):
+        labels.setdefault(string, []).append(p)
     for pin in spec()["cells"][cell]["pins"]:
         if pin in BODY_PINS:
             continue
@@ -215,20 +209,6 @@ def check(gds: Path, cell: str) -> list[tuple[str, bool, str]]:
         else:
             add(f"pin {pin}", len(on_metal) >= 1, f"Metal1 label {pin} on Metal1 ({len(pts)} labels, {len(on_metal)} on metal)")
     return items
-
-
-def _texts(layout: db.Layout, top: db.Cell, ld) -> list[tuple[str, db.Point]]:
-    li = layout.find_layer(*ld)
-    out = []
-    if li is None:
-        return out
-    it = top.begin_shapes_rec(li)
-    while not it.at_end():
-        if it.shape().is_text():
-            txt = it.shape().text.transformed(it.trans())
-            out.append((txt.string, db.Point(txt.x, txt.y)))
-        it.next()
-    return out
 
 
 def side_margin(key: str) -> int:
