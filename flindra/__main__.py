@@ -19,8 +19,9 @@ def _cell_steps(step: str, cell: str, run_dir: Path) -> int:
         print(f"DRC {cell}: {line.reason}  reports in {run_dir / 'drc'}")
         return 0 if line.score == line.max else 1
     if step == "lvs":
-        # the grader's LVS: the slice alone with its own labels, the lab column, the port order
-        line = grade._check_lvs(cell, gds, run_dir, 1)
+        # sign-off LVS: the grader's runs (the slice alone with its own labels, the lab column,
+        # the port order), against the hand CDLs exactly as committed, ntap1 lines included
+        line = grade._check_lvs(cell, gds, run_dir, 1, ties_as_drawn=False)
         print(f"LVS {cell}: {line.reason}  logs in {run_dir / 'lvs_slice'}, {run_dir / 'lvs'}")
         return 0 if line.score == line.max else 1
     if step == "column":

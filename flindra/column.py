@@ -13,8 +13,9 @@ slice's signal pins renamed NAME_i (i = the slice's position, 0 at the bottom) a
 transformed position of the slice's own label. Device-recognition labels of the kit (TEXT layer,
 e.g. "well" and "sub!" of a tap slice) stay.
 
-The column CDL includes each cell's hand CDL (an NWell tie of the cell sized as drawn:
-lvs.cdl_with_drawn_ties) and instances it once per slice. Supplies VDD/VSS
+The column CDL includes each cell's hand CDL, as committed (sign-off) or with the NWell ties a
+slice draws itself sized as drawn (grading: `ties_as_drawn`, lvs.cdl_with_drawn_ties; see
+flindra/lvs.py), and instances it once per slice. Supplies VDD/VSS
 and the pass-throughs are the column's ports with the signal pins; each NWell island's body
 net (VPB) and the substrate (VNB) are internal nets.
 
@@ -474,18 +475,20 @@ def _cell_cdl(cell: str) -> Path:
     return path
 
 
-def column_cdl(column: Column) -> str:
-    """The column CDL: the cells' hand CDL texts and a top subckt instancing them.
-    CheckError for a block."""
+def column_cdl(column: Column, ties_as_drawn: bool = False) -> str:
+    """The column CDL: the cells' hand CDL texts and a top subckt instancing them. The hand CDLs
+    as committed; with `ties_as_drawn` (grading) each cell's ntap1 lines sized as its slice draws
+    its ties (lvs.cdl_with_drawn_ties). CheckError for a block."""
     column.single_column("column_cdl")
     from flindra.lvs import cdl_with_drawn_ties, drawn_nwell_ties, drawn_ties_by_island
 
     texts, pins_of = [], {}
     for cell in dict.fromkeys(e.cell for e in column.entries):
-        # a slice's own NWell tie sized as the slice draws it (lvs.cdl_with_drawn_ties)
-        text = cdl_with_drawn_ties(_cell_cdl(cell).read_text(), cell,
-                                   drawn_nwell_ties(column.layout, cell),
-                                   drawn_ties_by_island(column.layout, cell))
+        text = _cell_cdl(cell).read_text()
+        if ties_as_drawn:
+            # grading: a slice's own NWell ties sized as the slice draws them
+            text = cdl_with_drawn_ties(text, cell, drawn_nwell_ties(column.layout, cell),
+                                       drawn_ties_by_island(column.layout, cell))
         # nets by pin name, in the order the CDL declares: the order itself is held to
         # spec.yaml by LVS's port-order check (flindra/cdl.py), not here
         pins_of[cell] = subckt_ports(_cell_cdl(cell), cell)
@@ -531,9 +534,9 @@ def column_cdl(column: Column) -> str:
     return "\n".join(head) + "\n".join(texts) + "\n" + "\n".join(top)
 
 
-def write(column: Column, out_dir: Path | str) -> dict[str, Path]:
-    """Write NAME.gds, NAME_flat.gds (for LVS) and NAME.cdl into out_dir (a column only: a
-    block has no flat copy or CDL, see write_gds)."""
+def write(column: Column, out_dir: Path | str, ties_as_drawn: bool = False) -> dict[str, Path]:
+    """Write NAME.gds, NAME_flat.gds (for LVS) and NAME.cdl (column_cdl, `ties_as_drawn` as
+    there) into out_dir (a column only: a block has no flat copy or CDL, see write_gds)."""
     column.single_column("write")
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
@@ -544,7 +547,7 @@ def write(column: Column, out_dir: Path | str) -> dict[str, Path]:
     }
     column.layout.write(str(paths["gds"]))
     flat_for_lvs(column).write(str(paths["flat"]))
-    paths["cdl"].write_text(column_cdl(column))
+    paths["cdl"].write_text(column_cdl(column, ties_as_drawn))
     column.gds, column.flat_gds, column.cdl = paths["gds"], paths["flat"], paths["cdl"]
     return paths
 
@@ -576,14 +579,15 @@ def lab_column_cells(cell: str) -> list[tuple[str, str]]:
 
 
 def build_lab_column(cell: str, cell_gds: Path | str, out_dir: Path | str,
-                     top: str | None = None) -> Column:
+                     top: str | None = None, ties_as_drawn: bool = False) -> Column:
     """Build and write the lab column around a (student's) slice GDS; the tap slice is drawn by
-    its own generator into out_dir/cells. Returns the written Column (gds, flat_gds, cdl)."""
+    its own generator into out_dir/cells. Returns the written Column (gds, flat_gds, cdl; the
+    CDL as column_cdl with `ties_as_drawn`)."""
     out = Path(out_dir)
     tap = generate_cell(TAP_CELL, out / "cells")
     gds = {TAP_CELL: tap, cell: Path(cell_gds)}
     col = build([(gds[c], o) for c, o in lab_column_cells(cell)], top=top or f"{cell}_column")
-    write(col, out)
+    write(col, out, ties_as_drawn)
     return col
 
 

@@ -115,11 +115,18 @@ def _check_drc(cell: str, cell_gds: Path, run_dir: Path, marks: int) -> CheckLin
                      f"{res.summary()} (block of {block.describe_rows})")
 
 
-def _check_lvs(cell: str, cell_gds: Path, run_dir: Path, marks: int) -> CheckLine:
+def _check_lvs(cell: str, cell_gds: Path, run_dir: Path, marks: int,
+               ties_as_drawn: bool = True) -> CheckLine:
     """The kit LVS twice (the slice alone with its own labels; the lab column, built and written
-    into run_dir/column) and the port order."""
-    col = column.build_lab_column(cell, cell_gds, run_dir / "column")
-    gds, netlist, top = lvs.slice_for_lvs(cell_gds, cell, run_dir / "lvs_slice" / "in")
+    into run_dir/column) and the port order.
+
+    A grade (`ties_as_drawn`, the default here) sizes the ntap1 lines of a slice's own NWell
+    ties as the slice draws them: a tie's size is not in the template and is not checked
+    (flindra/lvs.py). The sign-off of a cell of the library (`python -m flindra lvs CELL`)
+    passes False: the hand CDLs exactly as committed."""
+    col = column.build_lab_column(cell, cell_gds, run_dir / "column", ties_as_drawn=ties_as_drawn)
+    gds, netlist, top = lvs.slice_for_lvs(cell_gds, cell, run_dir / "lvs_slice" / "in",
+                                          ties_as_drawn=ties_as_drawn)
     alone = lvs.run(gds, netlist, top, run_dir / "lvs_slice")
     res = lvs.run(col.flat_gds, col.cdl, col.topcell, run_dir / "lvs")
     order_ok, order_reason = cdl.check_port_order(cell_dir(cell) / f"{cell}.cdl", cell)

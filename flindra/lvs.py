@@ -15,6 +15,16 @@ Two LVS runs judge a lab slice:
   NMOS body on the substrate);
 - the column (flindra/column.py): the slices abutted, the rails joined, the taps tying each
   NWell island.
+
+The NWell ties a taller slice draws itself (ntap1, docs/template.md "Taller slices") are compared
+in one of two ways, chosen by the caller:
+- sign-off of a cell of the library (`python -m flindra lvs CELL`, `ties_as_drawn=False`, the
+  default): the hand CDL exactly as committed, its ntap1 lines included; the kit LVS compares a
+  tie's A and P within a relative 1e-6, so a tie drawn at another size loses LVS;
+- grading a lab script (flindra/grade.py, `ties_as_drawn=True`): the hand CDL with its ntap1
+  lines sized as the student's slice draws its ties (cdl_with_drawn_ties). A tie's size is not in
+  the template, so correct slices draw ties of many sizes: in a grade the tie's size is taken
+  from the layout and not checked; that each island holds a tie between VDD and its body net is.
 """
 from __future__ import annotations
 
@@ -119,7 +129,7 @@ def read_verdict(log: Path) -> bool:
 
 
 # ----------------------------------------------------------------------------------------------
-# a slice's own NWell tie (taller slices): its size is the layout's, not the circuit's
+# a slice's own NWell tie (taller slices): in a grade its size is taken from the layout
 
 _RTAP = re.compile(r"^(R\S*)\s+(\S+)\s+(\S+)\s+ntap1\b(.*)$", re.I)
 
@@ -170,9 +180,11 @@ def drawn_ties_by_island(layout: db.Layout, cell: str) -> list[list[tuple[float,
 
 def cdl_with_drawn_ties(text: str, cell: str, ties: list[tuple[float, float]],
                         islands: list[list[tuple[float, float]]] | None = None) -> str:
-    """The hand CDL text with the ntap1 line(s) of `cell` sized as drawn. The kit LVS compares a
-    tie's A and P within a relative 1e-6, so a slice drawn differently would otherwise lose LVS
-    over the size of its tie; the circuit (a tie between those nets) stays the hand CDL's.
+    """The hand CDL text with the ntap1 line(s) of `cell` sized as drawn: for grading only (see
+    the module's docstring; sign-off compares the hand CDL as committed). The kit LVS compares a
+    tie's A and P within a relative 1e-6, so a student's slice drawn differently would otherwise
+    lose LVS over the size of its tie, which the template does not set; the circuit (a tie
+    between those nets) stays the hand CDL's.
 
     `ties`: (A um2, P um) per drawn tie (drawn_nwell_ties); `islands`: the same ties grouped by
     island (drawn_ties_by_island), when known. A hand CDL whose ntap1 lines all join the same two
@@ -227,14 +239,17 @@ def cdl_with_drawn_ties(text: str, cell: str, ties: list[tuple[float, float]],
     return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
-def slice_for_lvs(cell_gds: Path, cell: str, out_dir: Path) -> tuple[Path, Path, str]:
+def slice_for_lvs(cell_gds: Path, cell: str, out_dir: Path,
+                  ties_as_drawn: bool = False) -> tuple[Path, Path, str]:
     """The slice alone for LVS, with its own labels: (GDS, CDL, top cell).
 
     The GDS holds a wrapper cell `<cell>_slice` with the slice flattened into it, every label as
     drawn. The CDL is the cell's hand CDL and a wrapper subckt whose ports are the cell's pins
     without the bodies, in spec.yaml order, instancing the cell by its pin names with its bodies
-    on the internal nets VPB_body and VNB_body. A slice GDS without a top cell of the lab's name is the
-    student's fault (Miss); a missing file or hand CDL is a CheckError.
+    on the internal nets VPB_body and VNB_body. The hand CDL is taken as committed; with
+    `ties_as_drawn` (grading) its ntap1 lines are sized as the slice draws its ties
+    (cdl_with_drawn_ties: the tie's size is then not compared). A slice GDS without a top cell
+    of the lab's name is the student's fault (Miss); a missing file or hand CDL is a CheckError.
     """
     out_dir = Path(out_dir)
     ly = read_gds(cell_gds)
@@ -244,8 +259,10 @@ def slice_for_lvs(cell_gds: Path, cell: str, out_dir: Path) -> tuple[Path, Path,
     tops = [c.name for c in ly.top_cells()]
     if tops != [cell]:
         raise Miss(f"the slice's top cells are {tops}: want exactly one, named {cell}")
-    islands = drawn_ties_by_island(ly, cell)
-    ties = drawn_nwell_ties(ly, cell)
+    hand_text = hand.read_text()
+    if ties_as_drawn:
+        hand_text = cdl_with_drawn_ties(hand_text, cell, drawn_nwell_ties(ly, cell),
+                                        drawn_ties_by_island(ly, cell))
     top = f"{cell}{SLICE_SUFFIX}"
     if ly.has_cell(top):
         raise Miss(f"the slice GDS holds a cell named {top}: rename it")
@@ -262,10 +279,10 @@ def slice_for_lvs(cell_gds: Path, cell: str, out_dir: Path) -> tuple[Path, Path,
     # is held to spec.yaml by the port-order check, flindra/cdl.py)
     nets = [f"{p}_body" if p in BODY_PINS else p for p in subckt_ports(hand, cell)]
     cdl = out_dir / f"{top}.cdl"
-    hand_text = cdl_with_drawn_ties(hand.read_text(), cell, ties, islands)
     cdl.write_text(
-        f"* {cell} alone for LVS: the hand CDL (its ntap1 sized as drawn) and a wrapper whose "
-        "body pins are internal nets\n"
+        f"* {cell} alone for LVS: the hand CDL"
+        + (" (its ntap1 lines sized as drawn)" if ties_as_drawn else " as committed")
+        + " and a wrapper whose body pins are internal nets\n"
         + hand_text.rstrip() + "\n\n"
         + f".SUBCKT {top} {' '.join(ports)}\nX0 {' '.join(nets)} {cell}\n.ENDS\n")
     return gds, cdl, top

@@ -205,7 +205,8 @@ def test_supply_spines_only_for_taller_slices():
 
 
 # ---------------------------------------------------------------------------------------------
-# the slice's own N+ tie: LVS holds that it is there, not its size (lvs.cdl_with_drawn_ties)
+# the slice's own N+ tie: a grade's LVS holds that it is there and takes its size from the layout
+# (lvs.cdl_with_drawn_ties); the sign-off compares the hand CDL's size (tests/test_26)
 
 def _shorter_tie(ly, top):
     """The N+ tie under the middle rail one contact pitch shorter, its last contact gone."""
@@ -260,16 +261,20 @@ def test_drawn_tie_of_the_reference_is_the_hand_cdls(ref_gds):
     assert tie == (float(m.group(1)), float(m.group(2)))
 
 
-def test_a_tie_drawn_shorter_still_matches(ref_gds, tmp_path, tap_gds):
-    """Drawn one contact shorter than the reference's: the slice alone and the column match."""
+def test_a_tie_drawn_shorter_matches_in_a_grade_only(ref_gds, tmp_path, tap_gds):
+    """Drawn one contact shorter than the reference's: with the ties sized as drawn (a grade)
+    the slice alone and the column match; against the hand CDL as committed (sign-off) both
+    lose."""
     gds = damaged(ref_gds, tmp_path, _shorter_tie, f"{CELL}.gds")
     ly = L.read_gds(gds)
     assert lvs.drawn_nwell_ties(ly, CELL) != lvs.drawn_nwell_ties(L.read_gds(ref_gds), CELL)
-    g, n, top = lvs.slice_for_lvs(gds, CELL, tmp_path / "alone" / "in")
-    assert lvs.run(g, n, top, tmp_path / "alone").match
     col = column.build([(tap_gds, "MX"), (gds, "R0"), (gds, "MX"), (tap_gds, "R0")], top="tie_col")
-    column.write(col, tmp_path / "col")
-    assert lvs.run(col.flat_gds, col.cdl, col.topcell, tmp_path / "col_lvs").match
+    for drawn in (True, False):
+        run = tmp_path / ("drawn" if drawn else "hand")
+        g, n, top = lvs.slice_for_lvs(gds, CELL, run / "alone" / "in", ties_as_drawn=drawn)
+        assert lvs.run(g, n, top, run / "alone").match is drawn
+        column.write(col, run / "col", ties_as_drawn=drawn)
+        assert lvs.run(col.flat_gds, col.cdl, col.topcell, run / "col_lvs").match is drawn
 
 
 def test_no_tie_loses_lvs(ref_gds, tmp_path):

@@ -38,9 +38,9 @@
 * VPB = the island of rows 0-1 (F2 and the inverters, MP7-MP12), the
 * body pin; VPB_1 = the island of rows 2-3 (F1, MP1-MP6), inside the cell
 * only. The RNTAP lines follow the islands bottom-up; their A and P are
-* placeholders: before each LVS run lvs.cdl_with_drawn_ties sizes each
-* island's line(s) as the slice draws its tie(s). VNB: the substrate,
-* tied by the column's tap slices.
+* the drawn ties' (`python cells/fl_div23_x1/fl_div23_x1.py --tie-params`
+* prints them): the sign-off LVS compares them as written. VNB: the
+* substrate, tied by the column's tap slices.
 ************************************************************************
 
 .SUBCKT fl_div23_x1 Q MC CLK VDD VSS VPB VNB
@@ -71,6 +71,6 @@ MP11 Q2 QB2 VDD VPB sg13_lv_pmos m=1 w=530.00n l=130.00n ng=1
 MN13 Q2 QB2 VSS VNB sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MP12 Q QB2 VDD VPB sg13_lv_pmos m=1 w=970.00n l=130.00n ng=1
 MN14 Q QB2 VSS VNB sg13_lv_nmos m=1 w=280.00n l=130.00n ng=1
-RNTAP VDD VPB ntap1 A=0.3765p P=3.11u
-RNTAP_1 VDD VPB_1 ntap1 A=0.3765p P=3.11u
+RNTAP VDD VPB ntap1 A=0.2835p P=2.49u
+RNTAP_1 VDD VPB_1 ntap1 A=0.4335p P=3.49u
 .ENDS

@@ -37,8 +37,9 @@ is `python -m flindra grade lab1 [SCRIPT]` inside the venv. CI (`.ci/run`) insta
 uses, runs `make test` and prints [UNMET.md](UNMET.md).
 
 Sign-off steps of a cell's reference layout, each a module and a make target, the same checks as
-the grader's (drc: the lab block; lvs: the slice alone and the column), each exiting 1 on a miss
-and 2 on an error: `make column|drc|lvs|pex|sim CELL=fl_schm_inv_x1` (or `CELL=fl_tspc_div2_x1`,
+the grader's (drc: the lab block; lvs: the slice alone and the column, against the hand CDLs
+exactly as committed, the NWell ties' ntap1 lines included), each exiting 1 on a miss and 2 on
+an error: `make column|drc|lvs|pex|sim CELL=fl_schm_inv_x1` (or `CELL=fl_tspc_div2_x1`,
 `CELL=fl_div23_x1`; run folders under `runs/`).
 
 ## Writing a lab script (the contract)
@@ -81,7 +82,12 @@ The checks of lab 1 (`fl_schm_inv_x1`):
   labels against its hand CDL (the bodies as internal nets of a wrapper; the kit deck's strict
   port mode wants each port's net labelled with the port's name), and the flattened column
   against a column CDL made from the hand CDLs; plus the port order of the cell's `.subckt` line
-  against spec.yaml (the kit LVS matches ports by name).
+  against spec.yaml (the kit LVS matches ports by name). A slice of two or more rows ties its own
+  NWell islands (labs 3 and 4); the template does not set a tie's size, so in a grade the hand
+  CDL's ntap1 lines are sized as the graded slice draws its ties: **a tie's size is taken from
+  the layout and not checked** in a grade (that each island holds a tie between VDD and its body
+  net is). The sign-off step `make lvs CELL=...` compares the hand CDLs as committed, tie sizes
+  included (tests/test_26_hand_cdl_ties.py).
 - BEHAVIOUR: the pin labels first (`flindra/pins.py`: each pin labelled on Metal1 drawing, on one
   net, no two pins on one net); then the slice extracted with Magic (R and C of each corner's RC
   pair), slow ramps up and down at tt and ss giving VTH, VTL and hysteresis, judged against

@@ -112,11 +112,16 @@ How two rows change the NWell islands:
   side of the tie's Activ at 3.63..3.93 um), NW.e inside the NWell's side edge, contacted to
   the rail, with the kit's TEXT label "well" (ntap1 for the kit LVS, `RNTAP VDD VPB ntap1 ...` in
   the hand CDL). The template check holds it (item "NWell tie"); the column refuses an untied
-  island inside a slice as the slice's fault (a miss). The tie's size is the layout's, not the
-  circuit's: the kit LVS compares a tie's A and P within a relative 1e-6, so before each LVS run
-  the hand CDL's ntap1 line is sized as the slice draws its tie (`lvs.cdl_with_drawn_ties`, one
-  line per N+ region in the labelled NWell); a slice without a tie keeps the hand CDL's line and
-  loses LVS.
+  island inside a slice as the slice's fault (a miss). The kit LVS compares a tie's A and P
+  within a relative 1e-6. The hand CDL's ntap1 line states the reference's drawn tie (the
+  generator's `--tie-params`), and the sign-off LVS of the library (`python -m flindra lvs
+  CELL`, `make lvs`) compares the hand CDL exactly as committed: a tie drawn at another size
+  loses it. The template does not set a tie's size (its length follows the poly lines that
+  cross the rail), so a **grade** sizes the hand CDL's ntap1 line as the student's slice draws
+  its tie (`lvs.cdl_with_drawn_ties`, one line per N+ region in the labelled NWell) before each
+  LVS run: in a grade the tie's size is taken from the layout and not checked; that the tie is
+  there, between VDD and the island, is. A slice without a tie keeps the hand CDL's line and
+  loses LVS in both.
 - Its outer edges are VSS rails: the slice sits where a column's edge is VSS, in R0 or MX
   (both give VSS, VDD, VSS). The tap slices of the column tie the substrate and the islands of
   their own rows; the lab column is fl_tap MX, the slice R0, the slice MX, fl_tap R0 (the slice
@@ -134,7 +139,8 @@ A slice of four rows (`fl_div23_x1`: VSS, VDD, VSS, VDD, VSS) holds **two** such
 around each VDD rail, neither touching the slice's edges; it ties each with its own N+ tie and
 "well" label. Its hand CDL says which devices stand in which island: the body pin VPB is the
 island of its drawn rows 0-1, the other island an inner net (VPB_1) with its own `RNTAP` line,
-the lines bottom-up. `lvs.drawn_ties_by_island` measures the drawn ties island by island and
+the lines bottom-up. Each line states its island's drawn tie, compared as written in
+the sign-off; in a grade `lvs.drawn_ties_by_island` measures the drawn ties island by island and
 `lvs.cdl_with_drawn_ties` sizes each island's line(s) from them; `column.column_cdl` gives VPB
 the column's island of the slice's drawn row 0 (placed MX, its top row) and refuses a slice whose
 other islands reach another slice. Magic's extraction joins each tied island to VDD (the

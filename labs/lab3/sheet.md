@@ -181,7 +181,9 @@ The tie's size is yours to choose. The kit's LVS compares a tie's area `A` and p
 with the netlist's within a tolerance far finer than the grid, so the grader sizes the hand
 CDL's `RNTAP` line as your slice draws its tie (each N+ region inside the labelled NWell, one
 line each) before it runs LVS: LVS then holds that the tie is there, between VDD and the
-island, not how long it is.
+island, not how long it is: the size of a tie is taken from your layout and not
+checked. (The `A` and `P` written in the hand CDL are the reference slice's; the library's
+sign-off LVS of the reference compares them as written.)
 
 ### Pass-throughs and side margins
 

@@ -130,8 +130,8 @@ Pins, in the order of the cell's `.subckt` line (`cells.fl_div23_x1.pins`): **Q,
 The hand CDL of the cell (`cells/fl_div23_x1/fl_div23_x1.cdl`) holds these devices and the
 slice's NWell ties, one line per island, bottom-up: `RNTAP VDD VPB ntap1 A=... P=...` and
 `RNTAP_1 VDD VPB_1 ntap1 A=... P=...` (the kit's LVS device for an N+ tie in an NWell, from the
-tie to the well). Before each LVS run the grader sizes each island's line as your slice draws
-its tie, island by island.
+tie to the well). Before each LVS run of a grade the grader sizes each island's line as your
+slice draws its tie, island by island (below: the tie's size is not checked).
 
 ## Your script: the contract
 
@@ -236,7 +236,9 @@ The ties' size is yours to choose. The kit's LVS compares a tie's area `A` and p
 with the netlist's within a tolerance far finer than the grid, so the grader sizes the hand
 CDL's `RNTAP` lines as your slice draws its ties (each N+ region inside a labelled NWell, one
 line each) before it runs LVS: LVS then holds that each tie is there, between VDD and its
-island, not how long it is.
+island, not how long it is: the size of a tie is taken from your layout and not
+checked. (The `A` and `P` written in the hand CDL are the reference slice's; the library's
+sign-off LVS of the reference compares them as written.)
 
 ### Pass-throughs and side margins
 
