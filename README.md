@@ -106,6 +106,13 @@ VDD label on the A pad; the VSS label on an inner net; an Activ island drawn out
 edge; the CLK pass-through off its track; the feedback source node cut; a Metal1 sliver under
 M1.a.
 
+Damaged copies that LVS alone must fail (`tests/damage/<lab>/`, `tests/test_41_damage.py`), for
+every lab of spec.yaml (a lab without them fails the test): its cell's hand CDL with one MOS W
+just past the kit LVS's relative 1e-6, and with two ports swapped on the `.subckt` line. In each
+copy the sign-off step `python -m flindra lvs CELL` exits 1 and the lab's reference, graded
+there, loses LVS while DRC, BEHAVIOUR and TEMPLATE keep their marks; a W inside the tolerance
+still matches.
+
 The checks of lab 3 (`fl_tspc_div2_x1`, a slice of two rows, docs/template.md "Taller slices")
 are lab 1's, with the lab column and block of a two-row slice, and this BEHAVIOUR (the step of
 the lab's kind, `flindra/grade.py` `BEHAVIOUR_KINDS`; the rest is shared): the pin labels, the
