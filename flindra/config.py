@@ -33,6 +33,24 @@ class Miss(Exception):
     grader prints `miss` with this reason, scores nothing for the check and exits 0."""
 
 
+SENSES = ("at least", "at most")
+
+
+def versus(value: float, limit: float, sense: str, unit: str, digits: int = 3,
+           scale: float = 1.0, name: str = "") -> str:
+    """A measured value set against its limit in a reason: "0.1204 V (must be at most
+    0.1200 V)", or with the limit's `name`, "6.6299 GHz (must be at least the pass mark
+    6.6300 GHz)". `sense` names the side of the limit on which the value must lie; both figures
+    (divided by `scale`) print with `digits` decimals, or more, until they print differently."""
+    if sense not in SENSES:
+        raise CheckError(f"a limit's sense is one of {SENSES}, not {sense!r}")
+    v, lim = value / scale, limit / scale
+    d = digits
+    while f"{v:.{d}f}" == f"{lim:.{d}f}" and d < 12:
+        d += 1
+    return f"{v:.{d}f} {unit} (must be {sense} {name + ' ' if name else ''}{lim:.{d}f} {unit})"
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -46,7 +46,7 @@ import sys
 from pathlib import Path
 
 from flindra import divider, pex, sim
-from flindra.config import CheckError, spec
+from flindra.config import CheckError, spec, versus
 
 TEMPLATE = "div2_count.spice.j2"
 
@@ -179,8 +179,10 @@ def decide(tq: list[float | None], windows: list[tuple[float, float]], period_s:
     hi, lo = vdd * (1 - rail_margin), vdd * rail_margin
     for j, (qmax, qmin) in enumerate(windows):
         if qmax < hi or qmin > lo:
-            reasons.append(f"in CLK periods {mod * j}..{mod * j + mod - 1} of the count Q spans "
-                           f"only {qmin:.3f} .. {qmax:.3f} V (needs {lo:.3f} .. {hi:.3f} V)")
+            short = ([f"high only {versus(qmax, hi, 'at least', 'V')}"] if qmax < hi else []) \
+                + ([f"low only {versus(qmin, lo, 'at most', 'V')}"] if qmin > lo else [])
+            reasons.append(f"in CLK periods {mod * j}..{mod * j + mod - 1} of the count Q "
+                           + " and ".join(short))
             break
     if reasons:
         return False, "; ".join(reasons)

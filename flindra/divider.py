@@ -41,7 +41,7 @@ from typing import NamedTuple
 import numpy as np
 
 from flindra import pex, sim
-from flindra.config import CELLS, CheckError, Miss, spec
+from flindra.config import CELLS, CheckError, Miss, spec, versus
 
 TEMPLATE = "div2_tran.spice.j2"
 TB_TEMPLATE = "div2_tb.v.j2"
@@ -324,15 +324,16 @@ def measure_division(t, q, vdd: float, period_s: float, t_first_s: float, settle
 
 def rail_miss(halves: list[dict], vdd: float, rail_margin: float, digits: int = 3) -> str | None:
     """The first half period (measure_division's "halves") in which Q does not reach its rail
-    within rail_margin x VDD, in words with `digits` decimals of volts; None if every one does."""
+    within rail_margin x VDD, in words with `digits` decimals of volts (more where the level and
+    its limit would print alike, config.versus); None if every one does."""
     hi, lo = vdd * (1 - rail_margin), vdd * rail_margin
     for h in halves:
         if h["high"] and h["extreme"] < hi:
-            return (f"Q high only {h['extreme']:.{digits}f} V between {h['t_from']:.4g} and "
-                    f"{h['t_to']:.4g} s (needs {hi:.{digits}f} V): Q does not reach the rail")
+            return (f"Q high only {versus(h['extreme'], hi, 'at least', 'V', digits)} between "
+                    f"{h['t_from']:.4g} and {h['t_to']:.4g} s: Q does not reach the rail")
         if not h["high"] and h["extreme"] > lo:
-            return (f"Q low only {h['extreme']:.{digits}f} V between {h['t_from']:.4g} and "
-                    f"{h['t_to']:.4g} s (needs {lo:.{digits}f} V): Q does not reach the rail")
+            return (f"Q low only {versus(h['extreme'], lo, 'at most', 'V', digits)} between "
+                    f"{h['t_from']:.4g} and {h['t_to']:.4g} s: Q does not reach the rail")
     return None
 
 
@@ -629,8 +630,8 @@ def explain(v: Verdict, results: dict) -> str:
         above = ""
         if r.get("fmax_fail_hz") and r.get("fmax_fail_reason"):
             above = f"; at {r['fmax_fail_hz'] / 1e9:.2f} GHz: {r['fmax_fail_reason']}"
-        return (f"{v.corner}: fmax {v.value / 1e9:.2f} GHz is under the pass mark "
-                f"{v.limit / 1e9:.2f} GHz{above}: the capacitance your wiring and diffusions add "
+        fmax = versus(v.value, v.limit, "at least", "GHz", 2, 1e9, "the pass mark")
+        return (f"{v.corner}: fmax {fmax}{above}: the capacitance your wiring and diffusions add "
                 "to X, Y, QB and Q sets fmax (the device sizes are the hand CDL's)")
     reason = results.get(v.corner, {}).get("f_low_reason", "")
     return (f"{v.corner}: does not divide at the lowest input frequency ({reason}): a dynamic "

@@ -168,7 +168,7 @@ def _hysteresis(cell: str, netlists: dict[str, Path], lab_name: str, run_dir: Pa
     parts = [f"{c}: VTH {r['vth']:.3f} VTL {r['vtl']:.3f} VH {r['vh']:.3f} V" for c, r in results.items()]
     reason = "; ".join(parts)
     if failed:
-        reason += " | fails: " + ", ".join(f"{v.corner} {v.term} {v.value:.3f} vs {v.limit:.3f}" for v in failed)
+        reason += " | fails: " + ", ".join(sim.explain(v) for v in failed)
     return not failed, reason, results
 
 

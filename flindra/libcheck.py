@@ -105,7 +105,7 @@ from typing import NamedTuple
 import numpy as np
 
 from flindra import liberty, pex, sim
-from flindra.config import CheckError, Miss, spec
+from flindra.config import CheckError, Miss, spec, versus
 
 ENTRY_KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
               "fall_transition": "transition", "rise_power": "power", "fall_power": "power",
@@ -308,9 +308,10 @@ def _rail_miss(windows, vdd: float, rail_margin: float, per: int) -> str | None:
     hi_v, lo_v = vdd * (1 - rail_margin), vdd * rail_margin
     for j, (qmax, qmin) in enumerate(windows):
         if qmax < hi_v or qmin > lo_v:
-            return (f"in measured periods {per * j + 1}..{per * (j + 1)} Q spans only "
-                    f"{qmin:.3f} .. {qmax:.3f} V (needs {lo_v:.3f} .. {hi_v:.3f} V): Q "
-                    "does not reach the rail")
+            short = ([f"high only {versus(qmax, hi_v, 'at least', 'V')}"] if qmax < hi_v else []) \
+                + ([f"low only {versus(qmin, lo_v, 'at most', 'V')}"] if qmin > lo_v else [])
+            return (f"in measured periods {per * j + 1}..{per * (j + 1)} Q "
+                    f"{' and '.join(short)}: Q does not reach the rail")
     return None
 
 

@@ -53,7 +53,7 @@ from typing import NamedTuple
 import numpy as np
 
 from flindra import divider, pex, sim
-from flindra.config import CELLS, CheckError, Miss, spec
+from flindra.config import CELLS, CheckError, Miss, spec, versus
 
 TEMPLATE = "div23_tran.spice.j2"
 TB_TEMPLATE = "div23_tb.v.j2"
@@ -657,9 +657,9 @@ def explain(v: Verdict, results: dict) -> str:
         above = ""
         if r.get("fmax_fail_hz") and r.get("fmax_fail_reason"):
             above = f"; at {r['fmax_fail_hz'] / 1e9:.2f} GHz: {r['fmax_fail_reason']}"
-        return (f"{v.corner}: {key} fmax {v.value / 1e9:.2f} GHz is under the pass mark "
-                f"{v.limit / 1e9:.2f} GHz{above}: the capacitance your wiring and diffusions add "
-                "to the internal nodes and to Q sets fmax (the device sizes are the hand CDL's)")
+        fmax = versus(v.value, v.limit, "at least", "GHz", 2, 1e9, "the pass mark")
+        return (f"{v.corner}: {key} fmax {fmax}{above}: the capacitance your wiring and diffusions "
+                "add to the internal nodes and to Q sets fmax (the device sizes are the hand CDL's)")
     if kind == "f_low":
         reason = results.get(v.corner, {}).get(key, {}).get("f_low_reason", "")
         return (f"{v.corner}: does not {key.replace('div', 'divide by ')} at the lowest input "

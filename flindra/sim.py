@@ -31,7 +31,7 @@ from typing import NamedTuple
 
 from flindra import pex
 from flindra.config import (RUNS, REPO, CheckError, Miss, kit_mos_corner_lib, kit_spiceinit,
-                            pdk_root, spec, tool)
+                            pdk_root, spec, tool, versus)
 
 BENCHES = REPO / "benches"
 TEMPLATES = {"ramp": "hyst_ramp.spice.j2", "dc": "hyst_dc.spice.j2"}
@@ -435,6 +435,15 @@ def judge(results_by_corner: dict, limits: dict, vdd_by_corner: dict | None = No
             Verdict(corner, "centre_offset", off, offmax, off <= offmax),
         ]
     return verdicts
+
+
+# the side of its limit on which each term of judge() must lie
+SENSE = {"hysteresis": "at least", "vtl": "at least", "vth": "at most", "centre_offset": "at most"}
+
+
+def explain(v: Verdict) -> str:
+    """A failed verdict in a reason: "tt hysteresis 0.190 V (must be at least 0.240 V)"."""
+    return f"{v.corner} {v.term} {versus(v.value, v.limit, SENSE[v.term], 'V')}"
 
 
 def vdd_by_corner_from_spec() -> dict[str, float]:

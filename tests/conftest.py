@@ -133,3 +133,12 @@ def assert_fault_graded(patch: Path, graded: tuple) -> None:
         assert by_name[name].score < by_name[name].max, by_name[name].render()
     for name in keep:
         assert by_name[name].score == by_name[name].max, by_name[name].render()
+
+
+def shown_pair(reason: str, sense: str, unit: str = "V") -> tuple[str, str]:
+    """The measured figure and its limit as a reason prints them (flindra.config.versus):
+    "<value> <unit> (must be <sense> <limit> <unit>)"."""
+    import re
+    m = re.search(rf"(-?[\d.]+) {unit} \(must be {sense} (-?[\d.]+) {unit}\)", reason)
+    assert m, f"no '<value> {unit} (must be {sense} <limit> {unit})' in: {reason}"
+    return m.group(1), m.group(2)

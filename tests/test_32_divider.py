@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import truncated_copy
+from conftest import shown_pair, truncated_copy
 from flindra import divider as dv
 from flindra.config import CELLS, CheckError, Miss, spec
 
@@ -136,7 +136,9 @@ def test_q_high_level_at_the_rail_margin(side):
     levels[i] = (1 - RM) * VDD + side * HAIR
     ok, reason = judge(*wave(0, None, levels))
     if side < 0:
-        assert not ok and reason.startswith(f"Q high only {levels[i]:.3f} V"), reason
+        assert not ok and reason.startswith("Q high only "), reason
+        value, limit = shown_pair(reason, "at least")
+        assert value != limit and float(value) < float(limit), reason
     else:
         assert ok, reason
 
@@ -150,7 +152,9 @@ def test_q_low_level_at_the_rail_margin(side):
     levels[i] = RM * VDD + side * HAIR
     ok, reason = judge(*wave(0, None, levels))
     if side > 0:
-        assert not ok and reason.startswith(f"Q low only {levels[i]:.3f} V"), reason
+        assert not ok and reason.startswith("Q low only "), reason
+        value, limit = shown_pair(reason, "at most")
+        assert value != limit and float(value) > float(limit), reason
     else:
         assert ok, reason
 
@@ -315,8 +319,10 @@ def test_describe_and_explain_name_the_failing_corner(corner):
     failed = [v for v in dv.judge(res, LIMITS) if not v.ok]
     assert [(v.corner, v.term) for v in failed] == [(corner, "fmax"), (corner, "f_low")]
     text_fmax, text_low = (dv.explain(v, res) for v in failed)
-    assert text_fmax.startswith(f"{corner}: fmax {f / 1e9:.2f} GHz is under the pass mark "
-                                f"{MARKS[corner] / 1e9:.2f} GHz")
+    assert text_fmax.startswith(f"{corner}: fmax "), text_fmax
+    value, limit = shown_pair(text_fmax, "at least the pass mark", "GHz")
+    assert value != limit and float(value) < float(limit), text_fmax
+    assert float(limit) == pytest.approx(MARKS[corner] / 1e9, abs=10 ** -len(limit.split(".")[1]))
     assert text_low.startswith(f"{corner}: does not divide") and "CLK period 9" in text_low
     parts = dict(p.split(": ", 1) for p in dv.describe(res, LIMITS, B["f_low_hz"]).split("; "))
     assert set(parts) == set(CORNERS)

@@ -71,7 +71,7 @@ def test_reasons_a_student_can_act_on(fault_grades):
     # the long wire on Y: it still divides, slower than the pass mark at both corners
     reason = g["y_node_long_wire"]["BEHAVIOUR"].reason
     for corner in spec()["corners"]:
-        assert f"{corner}: fmax" in reason and "under the pass mark" in reason, reason
+        assert f"{corner}: fmax" in reason and "(must be at least the pass mark " in reason, reason
     fails = reason.split("| fails:")[1]
     assert all(f"{c}: fmax" in fails for c in spec()["corners"]), reason
     # the pass-through off its track: the template names the track

@@ -67,7 +67,7 @@ def test_reasons_a_student_can_act_on(fault_grades):
     assert "divide by 3" in reason, reason
     # the load on Q: it still divides, slower than a pass mark (divide by 2 at ss)
     reason = g["q_node_long_wire"]["BEHAVIOUR"].reason
-    assert "under the pass mark" in reason, reason
+    assert "(must be at least the pass mark " in reason, reason
     # the pass-through off its track: the template names the track
     assert g["clk_passthrough_off_track"]["TEMPLATE"].reason.startswith("CLK pass-through"), \
         g["clk_passthrough_off_track"]["TEMPLATE"].render()

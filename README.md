@@ -67,7 +67,9 @@ total. Each check is all-or-nothing.
   carries another label) or ports out of order; a pin label that is missing, off Metal1 drawing,
   split over unconnected nets, or on one net with another pin's label (the reason names the
   labels and the net); an output that never switches; a body on a wrong net; a limit missed; an
-  item of the template.
+  item of the template. Where a reason sets a measured figure against its limit, it names the
+  side on which the figure must lie and prints both with enough decimals to differ
+  (`flindra.config.versus`: "Q low only 0.1204 V (must be at most 0.1200 V) ...").
 - `ERROR`: the grader could not run or decide, and the exit code is non-zero: a tool or kit file
   missing, a report or a report section missing or garbled, an unparsed line of a tool's output, a
   bench that did not apply the spec, the ramp and DC methods disagreeing (the thresholds are then
