@@ -9,6 +9,8 @@
 #   make compare-lab4          fl_div23_x1 beside the 2/3 function from kit cells on the lab-4
 #                              bench: writes labs/lab4/compare.yaml
 #   make sheets                render the labs' task sheets (labs/<lab>/sheet.md) from spec.yaml
+#   make block                 the routed block (OpenROAD place and route, OpenSTA, merged GDS,
+#                              kit DRC and LVS) into runs/block: docs/block.md
 #   make views                 LEF, Liberty, Verilog and datasheets of the central cells, into
 #                              runs/views (VIEWS_INSTALL=1 copies them over the committed files)
 
@@ -23,7 +25,7 @@ RUN         ?= runs/$(CELL)
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv grade test drc lvs pex sim column sheets compare compare-lab4 views clean
+.PHONY: venv grade test drc lvs pex sim column sheets compare compare-lab4 views block clean
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -59,6 +61,10 @@ sheets: venv
 VIEWS_INSTALL ?=
 views: venv
 	$(PY) -m flindra.views runs/views $(if $(VIEWS_INSTALL),--install)
+
+block: venv
+	rm -rf runs/block
+	$(PY) -m flindra.block runs/block
 
 compare: venv
 	$(PY) -m flindra.compare runs/compare labs/lab3/compare.yaml

@@ -46,7 +46,7 @@ def versus(value: float, limit: float, sense: str, unit: str, digits: int = 3,
         raise CheckError(f"a limit's sense is one of {SENSES}, not {sense!r}")
     v, lim = value / scale, limit / scale
     d = digits
-    while f"{v:.{d}f}" == f"{lim:.{d}f}" and d < 12:
+    while float(f"{v:.{d}f}") == float(f"{lim:.{d}f}") and d < 12:    # -0.000 is 0.000 too
         d += 1
     return f"{v:.{d}f} {unit} (must be {sense} {name + ' ' if name else ''}{lim:.{d}f} {unit})"
 

@@ -20,6 +20,9 @@ from flindra.config import CheckError, kit_drc_runner
 # not run (e.g. --disable_extra_rules drops the maximal deck's NW, pSD, Gat and Cnt rules).
 MAIN_DECK_PROBES = ("M1.a", "M1.b", "Act.a", "Gat.a", "LU.b")
 EXTRA_DECK_PROBES = ("NW.a", "NW.c", "Gat.c", "Cnt.c", "pSD.c")
+# runs of the kit runner when KLayout crashes with a signal and writes no report (the last
+# attempt's crash is a CheckError, as any run without a report)
+CRASH_ATTEMPTS = 2
 
 
 @dataclass
@@ -58,10 +61,17 @@ def run(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
         f"--run_dir={run_dir.resolve()}",
         "--no_density",
     ]
-    with open(run_dir / "flindra_drc.out", "w") as out:
-        proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT)
+    for attempt in range(1, CRASH_ATTEMPTS + 1):
+        log = run_dir / "flindra_drc.out"
+        with open(log, "w") as out:
+            proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT)
+        reports = sorted(run_dir.glob("*_full.lyrdb"))
+        # a KLayout crash (a signal, seen once in the routed block's deep-mode run) writes no
+        # report: the same run once more, its output kept beside; a crash is never a pass
+        if reports or "ERROR: Signal number:" not in log.read_text(errors="replace"):
+            break
+        log.rename(run_dir / f"flindra_drc.crash{attempt}.out")
     # run_drc.py exits 1 when it found violations and also when it crashed: the report decides.
-    reports = sorted(run_dir.glob("*_full.lyrdb"))
     if len(reports) != 1:
         raise CheckError(
             f"DRC wrote {len(reports)} full report databases in {run_dir} (exit {proc.returncode})"

@@ -140,3 +140,33 @@ def test_drc_on_garbled_gds_is_error(tmp_path):
     bad.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"garbage" * 10)
     with pytest.raises(CheckError):
         drc.run(bad, "top", tmp_path / "drc")
+
+
+def _crashing_runner(tmp_path, crashes: int, report) -> str:
+    """A stand-in for the kit's run_drc.py: its first `crashes` runs print KLayout's signal
+    message and write no report; the next copies `report` into the run folder."""
+    script = tmp_path / "fake_run_drc.py"
+    script.write_text(
+        "import shutil, sys\nfrom pathlib import Path\n"
+        "run = Path([a.split('=', 1)[1] for a in sys.argv if a.startswith('--run_dir=')][0])\n"
+        f"count = Path({str(tmp_path / 'count')!r})\n"
+        "n = int(count.read_text()) if count.exists() else 0\ncount.write_text(str(n + 1))\n"
+        f"if n < {crashes}:\n    print('ERROR: Signal number: 11'); sys.exit(1)\n"
+        f"shutil.copy({str(report)!r}, run / 'x_full.lyrdb')\n")
+    return script
+
+
+@pytest.mark.parametrize("crashes,ok", [(0, True), (1, True), (2, False)])
+def test_drc_crash_is_run_once_more_never_a_pass(ref_runs, tmp_path, monkeypatch, crashes, ok):
+    """A KLayout crash (signal, no report) runs the kit runner once more; a second crash is an
+    error. The crashed run's output stays beside the report."""
+    (tmp_path / "x.gds").write_bytes(b"")
+    script = _crashing_runner(tmp_path, crashes, ref_runs["drc"].report)
+    monkeypatch.setattr(drc, "kit_drc_runner", lambda: script)
+    if ok:
+        res = drc.run(tmp_path / "x.gds", "top", tmp_path / "drc")
+        assert res.clean and res.categories > 0
+        assert len(list((tmp_path / "drc").glob("flindra_drc.crash*.out"))) == crashes
+    else:
+        with pytest.raises(CheckError):
+            drc.run(tmp_path / "x.gds", "top", tmp_path / "drc")

@@ -28,6 +28,7 @@ def test_versus_prints_the_gap_and_the_sense():
     assert versus(0.15, 0.12, "at most", "V") == "0.150 V (must be at most 0.120 V)"
     assert versus(6.6299e9, 6.63e9, "at least", "GHz", 2, 1e9, "the pass mark") == \
         "6.6299 GHz (must be at least the pass mark 6.6300 GHz)"
+    assert versus(-1e-6, 0.0, "at least", "ns", 4) == "-0.000001 ns (must be at least 0.000000 ns)"
     with pytest.raises(CheckError):
         versus(1.0, 2.0, "below", "V")
 

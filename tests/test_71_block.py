@@ -1,0 +1,202 @@
+"""The routed block (flindra/block.py, docs/block.md): every central cell placed on the
+FlindraSlice site and routed by OpenROAD, OpenSTA on the routed netlist with our Liberty, our
+cells' GDS merged into the routed GDS, the kit's DRC (no density) and LVS against a netlist
+built from the hand CDLs.
+
+Planted cases (patches in tests/damage/block/, applied to a copy of the repository): a LEF pin
+moved off its shape; a two-row slice on a row whose bottom rail is VDD. Garbled inputs: a DEF
+cut short, no openroad, a Liberty cut short, a route log without its count. Limits: slack just
+below 0 at one corner and kind while the rest pass; a slice on each kind of wrong row."""
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from conftest import apply_patch, patch_header, repo_copy, truncated_copy
+from flindra import block, config
+from flindra.config import REPO, CheckError, Miss, spec
+
+B = spec()["block"]
+PATCHES = sorted((REPO / "tests" / "damage" / "block").glob("*.patch"))
+
+
+@pytest.fixture(scope="module")
+def block_run(tmp_path_factory):
+    run = tmp_path_factory.mktemp("block")
+    return run, block.run(run)
+
+
+def test_block_passes(block_run):
+    run, res = block_run
+    assert res.rails == []
+    assert res.drc.clean, res.drc.summary()
+    assert res.lvs.match, res.lvs.summary()
+    assert block.slack_problems(res.slack) == []
+    assert set(res.slack) == set(spec()["corners"])
+    assert res.problems() == []
+
+
+def test_block_uses_every_central_cell(block_run):
+    """Every central cell is placed (the one-, two- and four-row slices among them), every
+    slice on the core's rows, and the netlist's instances all in the DEF."""
+    run, _res = block_run
+    d = block.read_def(run / f"{B['top']}.def")
+    placed = {c for _n, c, *_r in d.comps}
+    assert placed == set(spec()["views"]["cells"])
+    assert {block.cell_rows(c) for c in placed} == {1, 2, 4}
+    _top, _ports, insts = block.read_netlist(REPO / B["netlist"])
+    assert set(insts) <= {n for n, *_r in d.comps}
+    assert len(d.rows) == B["core"]["rows"]
+
+
+def test_sdc_holds_the_spec_values():
+    text = (REPO / B["sdc_file"]).read_text()
+    s = B["sdc"]
+    m = re.search(r"^create_clock -name (\S+) -period (\S+) \[get_ports (\S+)\]", text, re.M)
+    assert m and (m.group(1), float(m.group(2)), m.group(3)) == \
+        (s["clock"], s["period_ns"], s["clock_port"])
+    ins = re.findall(r"^set_input_delay (\S+) -clock (\S+) ", text, re.M)
+    outs = re.findall(r"^set_output_delay (\S+) -clock (\S+) ", text, re.M)
+    assert ins and all((float(v), c) == (s["input_delay_ns"], s["clock"]) for v, c in ins)
+    assert outs and all((float(v), c) == (s["output_delay_ns"], s["clock"]) for v, c in outs)
+    assert s["period_ns"] == spec()["views"]["sta"]["clock_period_ns"]
+
+
+# ---------------------------------------------------------------------------------------------
+# planted cases, each in a copy of the repository
+
+@pytest.fixture(scope="module")
+def damaged(tmp_path_factory):
+    def one(patch):
+        base = tmp_path_factory.mktemp(patch.stem)
+        root = repo_copy(base / "repo")
+        apply_patch(patch, root)
+        proc = subprocess.run([sys.executable, "-m", "flindra.block", str(base / "run")],
+                              cwd=root, capture_output=True, text=True, timeout=1800)
+        return proc
+
+    with ThreadPoolExecutor(max_workers=len(PATCHES)) as pool:
+        return dict(zip([p.stem for p in PATCHES], pool.map(one, PATCHES)))
+
+
+def test_planted_cases_exist():
+    assert [p.stem for p in PATCHES] == ["lef_pin_moved", "slice_on_odd_row"]
+    for p in PATCHES:
+        assert "deliberate test bug" in p.read_text().splitlines()[0].lower()
+        assert patch_header(p) == {}
+
+
+def test_lef_pin_moved_fails_the_block(damaged):
+    proc = damaged["lef_pin_moved"]
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 1, out
+    assert "LVS: netlists don't match" in proc.stdout or "DRC: 0 markers" not in proc.stdout, out
+
+
+def test_slice_on_a_vdd_row_fails_rails_and_lvs(damaged):
+    proc = damaged["slice_on_odd_row"]
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 1, out
+    assert "u_div (fl_tspc_div2_x1, 2 rows, FS) stands on row 3, whose bottom rail is VDD" in out
+    assert "LVS: netlists don't match" in out
+
+
+def test_open_pins_are_out_of_the_routers_reach(tmp_path):
+    """The pins spec.yaml block.open_pins names are left open because no router reaches them:
+    a copy of the netlist that connects them makes OpenROAD stop, naming each (DRT-0073)."""
+    root = repo_copy(tmp_path / "repo")
+    v = root / B["netlist"]
+    text = v.read_text()
+    text = text.replace(".Q());", ".Q(pre_q));").replace(".A(),", ".A(pre_q),")
+    assert "pre_q));" in text and ".A(pre_q)" in text
+    v.write_text(text)
+    with pytest.raises(CheckError) as exc:
+        block.place_route(tmp_path / "run", root)
+    named = re.findall(r"No access point for (\S+) ", str(exc.value))
+    assert sorted(named) == sorted(B["open_pins"]), str(exc.value)
+
+
+# ---------------------------------------------------------------------------------------------
+# the verdicts on planted values
+
+@pytest.mark.parametrize("corner", list(spec()["corners"]))
+@pytest.mark.parametrize("kind", ["max", "min"])
+def test_slack_just_below_zero_fails_alone(corner, kind):
+    good = {c: {"max": 0.5, "min": 0.02} for c in spec()["corners"]}
+    assert block.slack_problems(good) == []
+    at = {c: dict(v) for c, v in good.items()}
+    at[corner][kind] = 0.0
+    assert block.slack_problems(at) == []
+    bad = {c: dict(v) for c, v in good.items()}
+    bad[corner][kind] = -1e-6
+    got = block.slack_problems(bad)
+    assert len(got) == 1 and got[0].startswith(f"{corner} {'setup' if kind == 'max' else 'hold'}")
+    assert "(must be at least 0.000000 ns)" in got[0], got
+
+
+def test_slack_missing_is_an_error():
+    with pytest.raises(CheckError):
+        block.slack_problems({next(iter(spec()["corners"])): {"max": 1.0, "min": 1.0}})
+    with pytest.raises(CheckError):
+        block.slack_problems({c: {"max": 1.0} for c in spec()["corners"]})
+
+
+def _def(comps):
+    h = 3780
+    rows = [(11340 + i * h, "N" if i % 2 == 0 else "FS") for i in range(8)]
+    return block.Def(1000, rows, h, comps, [])
+
+
+@pytest.mark.parametrize("cell,row,orient,ok", [
+    ("fl_schm_inv_x1", 0, "N", True), ("fl_schm_inv_x1", 1, "FS", True),
+    ("fl_schm_inv_x1", 1, "N", False), ("fl_schm_inv_x1", 0, "FS", False),
+    ("fl_tspc_div2_x1", 2, "N", True), ("fl_tspc_div2_x1", 2, "FS", True),
+    ("fl_tspc_div2_x1", 3, "N", False), ("fl_tspc_div2_x1", 3, "FS", False),
+    ("fl_div23_x1", 4, "N", True), ("fl_div23_x1", 5, "N", False),
+    ("fl_div23_x1", 6, "N", False),                     # four rows from row 6 leave the core
+])
+def test_rail_check(cell, row, orient, ok):
+    d = _def([("u", cell, 8640, 11340 + row * 3780, orient), ("t", "fl_tap", 8640, 11340, "N")])
+    got = block.rail_problems(d)
+    assert (got == []) is ok, got
+
+
+def test_route_log_reading():
+    assert block.read_route_log("[INFO DRT-0199]   Number of violations = 7.\n"
+                                "[INFO DRT-0199]   Number of violations = 0.\n") == 0
+    with pytest.raises(Miss):
+        block.read_route_log("[INFO DRT-0199]   Number of violations = 1.\n")
+    with pytest.raises(CheckError):
+        block.read_route_log("[INFO DRT-0180] Post processing.\n")          # no count
+    with pytest.raises(CheckError):
+        block.read_route_log("[ERROR DRT-0073] No access point for u/A (x).\n"
+                             "[INFO DRT-0199]   Number of violations = 0.\n")
+    with pytest.raises(CheckError):
+        block.read_route_log("[INFO DRT-0199]   Number of violations = 0.\n", returncode=1)
+
+
+def test_garbled_inputs_are_errors(block_run, tmp_path, monkeypatch):
+    run, _res = block_run
+    with pytest.raises(CheckError):
+        block.read_def(truncated_copy(run / f"{B['top']}.def", tmp_path / "cut.def"))
+    with pytest.raises(CheckError):
+        block.read_def(tmp_path / "none.def")
+    lib = truncated_copy(block.liberty("tt"), tmp_path / "cut.lib")
+    monkeypatch.setattr(block, "liberty", lambda corner: lib)
+    with pytest.raises(CheckError):
+        block.sta(tmp_path / "sta", run / f"{B['top']}_routed.v",
+                  len(block.read_def(run / f"{B['top']}.def").comps))
+    monkeypatch.undo()
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(CheckError, match="openroad"):
+        block.place_route(tmp_path / "pr")
+
+
+def test_sta_refuses_a_netlist_of_another_count(block_run, tmp_path):
+    run, _res = block_run
+    n = len(block.read_def(run / f"{B['top']}.def").comps)
+    with pytest.raises(CheckError, match="instances"):
+        block.sta(tmp_path / "sta", run / f"{B['top']}_routed.v", n + 1)

@@ -24,6 +24,14 @@ rows); `make compare-lab4` sets it beside the same 2/3 function built from kit c
 `sg13g2_dfrbp_1` and an `sg13g2_a21oi_1`) on the lab-4 bench and writes
 [labs/lab4/compare.yaml](labs/lab4/compare.yaml).
 
+`make block` places and routes a block of every central cell with OpenROAD on the
+FlindraSlice site (the kit's technology LEF and our LEFs), reads our Liberty in OpenSTA on the
+routed netlist, merges our cells' GDS into the routed layout and runs the kit's DRC (no density)
+and LVS against a netlist built from the hand CDLs ([docs/block.md](docs/block.md)). Two pins
+no router reaches (under a Metal2 pass-through track) are left open, and the slices of two and
+four rows are placed by the script, not by the flow's placer: docs/block.md and UNMET.md say
+why.
+
 `make sheets` renders the labs' task sheets (Markdown) from their jinja2 templates.
 
 `make views` regenerates the views of the central cells (fl_tap, fl_schm_inv_x1,
@@ -162,6 +170,7 @@ CLK pass-through off its track.
   `charz`, `charz_seq` and `charz_div23` (characterisers), `libcheck` (independent checks of a Liberty),
   `verilog`, `sta`, `datasheet`, `abut` (abutment array, XOR against the kit's cells).
 - `benches/`: jinja2 SPICE bench templates; `magic/`: the extraction Tcl.
+- `block/`: the routed block's netlist, SDC and OpenROAD script (`flindra/block.py`).
 - `labs/lab1/`, `labs/lab3/`, `labs/lab4/`: the task sheet (`sheet.md.j2`, rendered `sheet.md`)
   and `faults/`, deliberate faulty submissions (patches) and the checks each must lose;
   `labs/lab3/compare.yaml` and `labs/lab4/compare.yaml` the comparisons with the kit's cells

@@ -1,0 +1,65 @@
+# The routed block
+
+`make block` (`python -m flindra.block RUN_DIR`) builds the block of the field's check: the
+central cells placed on the FlindraSlice site and routed by OpenROAD, OpenSTA reading our
+Liberty on the routed netlist, our cells' GDS merged into the routed layout, and the kit's DRC
+and LVS on the result. `tests/test_71_block.py` runs it in CI. The values are spec.yaml
+`block`; the sources are `block/fl_block.v` (netlist), `block/fl_block.sdc` and
+`block/place_route.tcl` (the OpenROAD script); `flindra/block.py` runs the steps.
+
+## Steps
+
+1. **Floorplan.** A core of 7 sites by 8 rows (`block.core`); rows alternate R0 and MX from the
+   bottom, so a row pair shares a VDD rail and one NWell across the whole row. Tracks: Metal2
+   and Metal4 on the template's x grid, offset half a pitch, so the pass-through tracks of every
+   slice lie on routing tracks (the router sees them as the LEFs' Metal2 obstructions).
+2. **Placement.** The slices of an even number of rows (`fl_tspc_div2_x1`, two rows;
+   `fl_div23_x1`, four) are placed by the script (`block.fixed`) on rows whose bottom rail is
+   VSS. OpenROAD's detailed placement does not know a slice's rail pattern: in a first run it
+   put `fl_tspc_div2_x1` on an MX row, whose bottom rail is VDD, and the slice's VSS rails then
+   lay on the block's VDD (the kit LVS of that run did not match). `tapcell` puts `fl_tap`
+   slices every 15 um of each row; global and detailed placement place `fl_schm_inv_x1`; every
+   site left empty is filled with `fl_tap` (`fl_fill` is not drawn, UNMET.md), which keeps each
+   row's NWell and substrate tied.
+3. **Power.** Metal1 rails on every row edge (followpins), extended to a Metal3/Metal2 ring
+   around the core and joined to it by Via1 at the row ends. No stripe crosses the slices:
+   their pass-through tracks would meet it.
+4. **Routing.** Signals on Metal2 to Metal4; the router's own DRC count must end at 0.
+5. **Rails.** Each slice stands on a row whose bottom rail is its own (`block.rail_problems`).
+6. **STA.** OpenSTA reads our Liberty of each corner (tt, ss), the routed netlist and the SDC
+   (a 1 GHz clock on `clk_in`, `block.sdc`); the worst setup and hold slack must be at least 0.
+7. **Merge.** KLayout's DEF reader with the kit's layer map puts our cells' GDS (from their
+   generators) in for the LEF macros.
+8. **DRC.** The kit's `run_drc.py`, main and extra rules, no density (`flindra/drc.py`): zero
+   markers. Where KLayout crashes with a signal and writes no report, the same run is made once
+   more (seen once on this block, not on a second run of the same file; a second crash is an
+   error).
+9. **LVS.** The kit's `run_lvs.py` on a flat copy of the merged block, the cells' own text
+   labels dropped (the kit's device labels kept), the block's pin names on its pins and VDD /
+   VSS on one tap slice's rails; against a netlist built from `block/fl_block.v` and the hand
+   CDLs as committed, flattened so that every slice's NWell islands are the block's: a taller
+   slice's inner island (`VPB_1` of `fl_div23_x1`) joins the row pair's NWell across the row.
+   The fl_tap slices come from the DEF (the flow inserted them); they have no signal pins.
+
+## What the block does not do
+
+- **Two pins are out of the router's reach**: `A` of `fl_schm_inv_x1` (Metal1 x 1.875..2.135
+  um) and `Q` of `fl_div23_x1` (x 2.165..2.325 um) lie under the Metal2 pass-through track at
+  x 2.06..2.26 um of their slice; a Via1 on them needs a Metal2 pad that the track's spacing
+  does not leave room for, and OpenROAD stops with "No access point" for each
+  (`test_open_pins_are_out_of_the_routers_reach`). The block leaves both open (`block.open_pins`):
+  the Schmitt inverter's input and the prescaler's output are not wired, so the block does not
+  divide or shape anything; it places and routes every cell and passes DRC and LVS with the
+  pins that can be reached (`CLK` and `Q` of `fl_tspc_div2_x1`, `CLK` and `MC` of `fl_div23_x1`,
+  `Y` of `fl_schm_inv_x1`). Moving the pins off the pass-through tracks changes the lab-1 and
+  lab-4 reference layouts and their views: not done here (UNMET.md).
+- The taller slices are placed by the script, not by the flow's placer (step 2).
+- Density is not run (the capstone's full run, UNMET.md); no SPEF is read by the STA (no
+  parasitics of the routes).
+
+## Planted cases
+
+`tests/damage/block/`: the Q pin of `fl_tspc_div2_x1`'s LEF moved off its shape (the block
+then fails LVS, and DRC with an M1.d marker where the router's via lands); the two-row slice
+fixed on an MX row (the rail check and LVS fail). Garbled inputs (a DEF cut short, no openroad,
+a Liberty cut short, a route log without its count) are errors.
