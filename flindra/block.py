@@ -137,7 +137,7 @@ def place_route(run_dir: Path, repo: Path = REPO) -> Path:
     """OpenROAD on block/place_route.tcl in run_dir; the routed DEF. CheckError when OpenROAD
     fails, reports an error, or its log lacks the router's violation count; a miss (Miss) when
     the router ends with violations."""
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     write_params(run_dir, repo)
     tcl = repo / "block" / "place_route.tcl"
     if not tcl.is_file():
@@ -416,14 +416,7 @@ def flat_for_lvs(merged: Path, d: Def, out: Path) -> Path:
     the rails of one fl_tap slice."""
     ly = L.read_gds(merged)
     top = ly.top_cell()
-    top.flatten(-1, True)
-    keep = ly.find_layer(*L.layer("TEXT"))
-    for li in ly.layer_indexes():
-        if li == keep:
-            continue
-        shapes = top.shapes(li)
-        for s in [s for s in shapes.each() if s.is_text()]:
-            shapes.erase(s)
+    L.flatten_keeping_device_labels(ly, top)
     scale = round(1 / L.dbu_um()) / d.dbu
     for net, layer, x, y in d.pins:
         top.shapes(ly.layer(*L.layer(f"{layer}.text"))).insert(
@@ -452,9 +445,9 @@ def sta(run_dir: Path, routed: Path, instances: int) -> dict[str, dict[str, floa
     with our Liberty of that corner and the block's SDC. CheckError when a value is missing or
     not a number, or the netlist does not hold `instances` instances (the DEF's count)."""
     s = settings()
-    out = {}
+    out, routed = {}, Path(routed).resolve()
     for corner in spec()["corners"]:
-        d = Path(run_dir) / f"sta_{corner}"
+        d = Path(run_dir).resolve() / f"sta_{corner}"
         d.mkdir(parents=True, exist_ok=True)
         tcl = d / "sta.tcl"
         tcl.write_text(
@@ -526,7 +519,7 @@ class BlockResult:
 
 
 def run(run_dir: Path, repo: Path = REPO) -> BlockResult:
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     s = settings()
     def_path = place_route(run_dir, repo)
     d = read_def(def_path)

@@ -438,15 +438,7 @@ def flat_for_lvs(column: Column) -> db.Layout:
     ly = db.Layout()
     ly.assign(column.layout)
     top = ly.cell(column.top)
-    top.flatten(-1, True)
-    keep = ly.find_layer(*L.layer("TEXT"))
-    for li in ly.layer_indexes():
-        if li == keep:
-            continue
-        shapes = top.shapes(li)
-        texts = [s for s in shapes.each() if s.is_text()]
-        for s in texts:
-            shapes.erase(s)
+    L.flatten_keeping_device_labels(ly, top)
     m1t = ly.layer(*L.layer("Metal1.text"))
     m2t = ly.layer(*L.layer("Metal2.text"))
 

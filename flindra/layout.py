@@ -441,3 +441,16 @@ def supply_spines(layout: db.Layout, cell: db.Cell, rows: int) -> int:
             shapes.insert(db.Box(min(x0, edge), y - half, max(x1, edge), y + half))
         added += 1
     return added
+
+
+def flatten_keeping_device_labels(ly: db.Layout, top: db.Cell) -> None:
+    """Flatten `top` and drop every text label in it but the kit's device-recognition labels
+    (TEXT layer, e.g. "well", "sub!"): the flat copies for LVS then put their own pin labels."""
+    top.flatten(-1, True)
+    keep = ly.find_layer(*layer("TEXT"))
+    for li in ly.layer_indexes():
+        if li == keep:
+            continue
+        shapes = top.shapes(li)
+        for s in [s for s in shapes.each() if s.is_text()]:
+            shapes.erase(s)
