@@ -28,7 +28,7 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -38,9 +38,9 @@ from flindra import layout as L
 from flindra.cdl import logical_lines, subckt_ports
 from flindra.config import REPO, CheckError, pdk_root, spec, tool
 
-TCL = REPO / "block" / "place_route.tcl"
 SUPPLIES = ("VDD", "VSS")
-SUBSTRATE = "VNB_sub"
+# OpenSTA's worst slack when no path is constrained is its infinity (1e30 s)
+STA_INFINITY_S = 1e20
 
 
 def settings() -> dict:
@@ -57,7 +57,8 @@ def settings() -> dict:
 
 
 def cells() -> list[str]:
-    return list(spec()["views"]["cells"])
+    from flindra.views import view_cells
+    return view_cells()
 
 
 def tech_lef() -> Path:
@@ -75,7 +76,8 @@ def cell_lef(cell: str, repo: Path = REPO) -> Path:
 
 
 def liberty(corner: str) -> Path:
-    path = REPO / "views" / f"flindra_{spec()['corners'][corner]['liberty']}.lib"
+    from flindra.liberty import ours_name
+    path = REPO / "views" / ours_name(corner)
     if not path.is_file():
         raise CheckError(f"Liberty missing for corner {corner}: {path}")
     return path
@@ -167,7 +169,6 @@ class Def:
     row_h: int
     comps: list[tuple[str, str, int, int, str]]          # (name, cell, x, y, orient)
     pins: list[tuple[str, str, int, int]]                # (net, layer, x, y)
-    nets: dict[str, list[tuple[str, str]]] = field(default_factory=dict)  # net: (inst|PIN, pin)
 
 
 def read_def(path: Path) -> Def:
@@ -183,8 +184,7 @@ def read_def(path: Path) -> Def:
                   re.findall(r"^ROW \S+ \S+ -?\d+ (-?\d+) (\S+) ", text, re.M))
     comp_sec = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", text, re.M | re.S)
     pin_sec = re.search(r"^PINS (\d+) ;(.*?)^END PINS", text, re.M | re.S)
-    net_sec = re.search(r"^NETS (\d+) ;(.*?)^END NETS", text, re.M | re.S)
-    if not rows or not comp_sec or not pin_sec or not net_sec:
+    if not rows or not comp_sec or not pin_sec or "\nEND NETS" not in text:
         raise CheckError(f"{path.name}: ROW, COMPONENTS, PINS or NETS missing")
     comps = [(n, c, int(x), int(y), o) for n, c, x, y, o in re.findall(
         r"^\s*- (\S+) (\S+)(?: \+ SOURCE \S+)? \+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)",
@@ -201,15 +201,10 @@ def read_def(path: Path) -> Def:
         pins.append((pm.group(1), pm.group(2), int(pm.group(3)), int(pm.group(4))))
     if len(pins) != int(pin_sec.group(1)):
         raise CheckError(f"{path.name}: {len(pins)} pins read, {pin_sec.group(1)} declared")
-    nets = {}
-    for blk in re.split(r"^\s*- ", net_sec.group(2), flags=re.M)[1:]:
-        name = blk.split()[0]
-        head = blk.split("+", 1)[0]
-        nets[name] = re.findall(r"\( (\S+) (\S+) \)", head)
     heights = {b - a for (a, _), (b, _) in zip(rows, rows[1:])}
     if len(heights) != 1:
         raise CheckError(f"{path.name}: rows not evenly spaced: {sorted(heights)}")
-    return Def(dbu, rows, heights.pop(), comps, pins, nets)
+    return Def(dbu, rows, heights.pop(), comps, pins)
 
 
 def cell_rows(cell: str) -> int:
@@ -286,6 +281,30 @@ def read_netlist(path: Path) -> tuple[str, list[str], dict[str, tuple[str, dict[
     return m.group(1), ports, insts
 
 
+def open_pins(netlist: Path) -> list[str]:
+    """inst/pin of every signal pin of the netlist's instances that no net joins (written
+    `.P()` or left out), sorted."""
+    _top, _ports, insts = read_netlist(netlist)
+    out = []
+    for name, (cell, conns) in insts.items():
+        for p in subckt_ports(config.cell_dir(cell) / f"{cell}.cdl", cell):
+            if p not in SUPPLIES and p not in column.BODIES and not conns.get(p):
+                out.append(f"{name}/{p}")
+    return sorted(out)
+
+
+def open_pin_problems(netlist: Path) -> list[str]:
+    """The pins left open against spec.yaml block.open_pins (the pins no router reaches)."""
+    have, want = set(open_pins(netlist)), set(settings()["open_pins"])
+    out = []
+    if have - want:
+        out.append(f"pins left open that spec.yaml block.open_pins does not name: "
+                   f"{', '.join(sorted(have - want))}")
+    if want - have:
+        out.append(f"block.open_pins names pins the netlist connects: {', '.join(sorted(want - have))}")
+    return out
+
+
 def _inner_bodies(cell: str) -> list[str]:
     """A cell's inner NWell nets (ntap1-tied to VDD, not VPB), in the hand CDL's line order
     (its islands bottom-up after VPB's)."""
@@ -337,6 +356,10 @@ def block_cdl(d: Def, netlist: Path, out: Path) -> Path:
         n = cell_rows(cell)
         conns = insts.get(name, (cell, {}))[1]
 
+        if y not in row_of or row_of[y] + n > len(d.rows):
+            raise config.Miss(f"{name} ({cell}) at y {y / d.dbu:.3f} um is not on the core's "
+                              "rows: its NWell islands cannot be named")
+
         def island_of(drawn_row: int) -> str:
             r = row_of[y] + (drawn_row if o == "N" else n - 1 - drawn_row)
             return f"VPB_nw{isl[r] / d.dbu:g}".replace(".", "p")
@@ -348,7 +371,7 @@ def block_cdl(d: Def, netlist: Path, out: Path) -> Path:
             elif p == "VPB":
                 nets[p] = island_of(0)
             elif p == "VNB":
-                nets[p] = SUBSTRATE
+                nets[p] = column.SUBSTRATE_NET
             else:
                 if p not in conns and name in insts:
                     raise CheckError(f"{name} ({cell}): pin {p} missing in the netlist")
@@ -454,6 +477,7 @@ def sta(run_dir: Path, routed: Path, instances: int) -> dict[str, dict[str, floa
             f"read_liberty {{{liberty(corner)}}}\nread_verilog {{{routed}}}\n"
             f"link_design {s['top']}\nread_sdc {{{s['sdc_file']}}}\n"
             "puts \"FLINDRA_INSTS [llength [get_cells *]]\"\n"
+            "puts \"FLINDRA_CLOCKS [llength [all_clocks]]\"\n"
             "report_checks -path_delay max -format full\nreport_checks -path_delay min -format full\n"
             "puts \"FLINDRA_SLACK max [sta::worst_slack_cmd max]\"\n"
             "puts \"FLINDRA_SLACK min [sta::worst_slack_cmd min]\"\n")
@@ -465,8 +489,12 @@ def sta(run_dir: Path, routed: Path, instances: int) -> dict[str, dict[str, floa
             raise CheckError(f"sta ({corner}) did not finish within 600 s") from exc
         log = proc.stdout + proc.stderr
         (d / "sta.out").write_text(log)
-        if proc.returncode != 0 or re.search(r"^Error", log, re.M):
-            raise CheckError(f"sta ({corner}) failed: {log.strip()[-300:]}")
+        if proc.returncode != 0 or re.search(r"^(Error|Warning)", log, re.M):
+            raise CheckError(f"sta ({corner}) failed or warned: "
+                             + "; ".join(re.findall(r"^(?:Error|Warning).*$", log, re.M)[:3])
+                             + f" (exit {proc.returncode})")
+        if "No paths found" in log or re.findall(r"^FLINDRA_CLOCKS (\d+)$", log, re.M) != ["1"]:
+            raise CheckError(f"sta ({corner}): not one clock, or no path timed")
         count = re.findall(r"^FLINDRA_INSTS (\d+)$", log, re.M)
         if count != [str(instances)]:
             raise CheckError(f"sta ({corner}): the routed netlist holds {count} instances, the "
@@ -478,8 +506,9 @@ def sta(run_dir: Path, routed: Path, instances: int) -> dict[str, dict[str, floa
             slack = {k: float(v) * 1e9 for k, v in got.items()}      # OpenSTA gives seconds
         except ValueError as exc:
             raise CheckError(f"sta ({corner}): worst slack not a number: {got}") from exc
-        if not all(math.isfinite(v) for v in slack.values()):
-            raise CheckError(f"sta ({corner}): worst slack not finite (no constrained path): {got}")
+        if not all(math.isfinite(v) and abs(v) < STA_INFINITY_S * 1e9 for v in slack.values()):
+            raise CheckError(f"sta ({corner}): worst slack {got} s is OpenSTA's infinity or not "
+                             "finite: no constrained path")
         out[corner] = slack
     return out
 
@@ -504,13 +533,14 @@ def slack_problems(slacks: dict[str, dict[str, float]]) -> list[str]:
 
 @dataclass
 class BlockResult:
+    open_pins: list[str]
     rails: list[str]
     slack: dict
     drc: drc.DrcResult
     lvs: lvs.LvsResult
 
     def problems(self) -> list[str]:
-        out = list(self.rails) + slack_problems(self.slack)
+        out = list(self.open_pins) + list(self.rails) + slack_problems(self.slack)
         if not self.drc.clean:
             out.append(f"DRC: {self.drc.summary()}")
         if not self.lvs.match:
@@ -521,6 +551,7 @@ class BlockResult:
 def run(run_dir: Path, repo: Path = REPO) -> BlockResult:
     run_dir = Path(run_dir).resolve()
     s = settings()
+    pins = open_pin_problems(repo / spec()["block"]["netlist"])
     def_path = place_route(run_dir, repo)
     d = read_def(def_path)
     rails = rail_problems(d)
@@ -530,23 +561,22 @@ def run(run_dir: Path, repo: Path = REPO) -> BlockResult:
     flat = flat_for_lvs(merged, d, run_dir / "lvs_in" / f"{s['top']}_flat.gds")
     cdl = block_cdl(d, repo / spec()["block"]["netlist"], run_dir / "lvs_in" / f"{s['top']}.cdl")
     lvs_res = lvs.run(flat, cdl, s["top"], run_dir / "lvs")
-    return BlockResult(rails, slack, drc_res, lvs_res)
+    return BlockResult(pins, rails, slack, drc_res, lvs_res)
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m flindra.block")
     ap.add_argument("run_dir", type=Path)
-    ap.add_argument("--repo", type=Path, default=REPO,
-                    help="the tree whose cells, LEFs and block files are used (a copy in tests)")
     args = ap.parse_args(argv)
     try:
-        res = run(args.run_dir, args.repo)
+        res = run(args.run_dir)
     except CheckError as exc:
         print(f"ERROR: {exc}", file=sys.stderr)
         return 2
     except config.Miss as exc:
         print(f"MISS: {exc}", file=sys.stderr)
         return 1
+    print(f"open pins: {'; '.join(res.open_pins) or 'as spec.yaml block.open_pins names them'}")
     print(f"rails: {'; '.join(res.rails) or 'every slice on rows of its own rails'}")
     print("STA: " + "; ".join(f"{c} setup {v['max']:.4f} ns, hold {v['min']:.4f} ns"
                               for c, v in res.slack.items()))

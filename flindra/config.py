@@ -51,6 +51,18 @@ def versus(value: float, limit: float, sense: str, unit: str, digits: int = 3,
     return f"{v:.{d}f} {unit} (must be {sense} {name + ' ' if name else ''}{lim:.{d}f} {unit})"
 
 
+def rail_short(qmax: float | None, qmin: float | None, hi: float, lo: float) -> str:
+    """Which of Q's levels misses its rail, in words: "high only 1.0796 V (must be at least
+    1.0800 V)", "low only ...", both joined by "and"; "" when neither does. A level passed as
+    None is not judged."""
+    out = []
+    if qmax is not None and qmax < hi:
+        out.append(f"high only {versus(qmax, hi, 'at least', 'V')}")
+    if qmin is not None and qmin > lo:
+        out.append(f"low only {versus(qmin, lo, 'at most', 'V')}")
+    return " and ".join(out)
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -46,7 +46,7 @@ import sys
 from pathlib import Path
 
 from flindra import divider, pex, sim
-from flindra.config import CheckError, spec, versus
+from flindra.config import CheckError, rail_short, spec
 
 TEMPLATE = "div2_count.spice.j2"
 
@@ -174,15 +174,13 @@ def decide(tq: list[float | None], windows: list[tuple[float, float]], period_s:
     for k, (a, b) in enumerate(zip(times[:-1], times[1:])):
         if abs((b - a) - mod * period_s) >= tol * period_s:
             reasons.append(f"Q rises {k + 1} and {k + 2} are {(b - a) / period_s:.4f} CLK periods "
-                           f"apart, not {mod}")
+                           f"apart, not {mod} (within {tol:g} periods)")
             break
     hi, lo = vdd * (1 - rail_margin), vdd * rail_margin
     for j, (qmax, qmin) in enumerate(windows):
         if qmax < hi or qmin > lo:
-            short = ([f"high only {versus(qmax, hi, 'at least', 'V')}"] if qmax < hi else []) \
-                + ([f"low only {versus(qmin, lo, 'at most', 'V')}"] if qmin > lo else [])
             reasons.append(f"in CLK periods {mod * j}..{mod * j + mod - 1} of the count Q "
-                           + " and ".join(short))
+                           + rail_short(qmax, qmin, hi, lo))
             break
     if reasons:
         return False, "; ".join(reasons)

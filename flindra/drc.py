@@ -62,6 +62,8 @@ def run(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
         "--no_density",
     ]
     for attempt in range(1, CRASH_ATTEMPTS + 1):
+        for old in run_dir.glob("*.lyrdb"):       # no report of an earlier run is read
+            old.unlink()
         log = run_dir / "flindra_drc.out"
         with open(log, "w") as out:
             proc = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT)

@@ -131,8 +131,12 @@ def _check_lvs(cell: str, cell_gds: Path, run_dir: Path, marks: int,
     res = lvs.run(col.flat_gds, col.cdl, col.topcell, run_dir / "lvs")
     order_ok, order_reason = cdl.check_port_order(cell_dir(cell) / f"{cell}.cdl", cell)
     ok = alone.match and res.match and order_ok
+    hand = (cell_dir(cell) / f"{cell}.cdl").read_text()
+    ties = ("; the NWell ties' sizes are taken from the layout, not checked"
+            if ties_as_drawn and lvs.own_tie_lines(hand, cell) else "")
     return CheckLine("LVS", marks if ok else 0, marks,
-                     f"slice with its labels: {alone.summary()}; column: {res.summary()}; {order_reason}")
+                     f"slice with its labels: {alone.summary()}; column: {res.summary()}; "
+                     f"{order_reason}{ties}")
 
 
 def _check_behaviour(cell_gds: Path, lab_name: str, run_dir: Path, marks: int) -> CheckLine:

@@ -105,7 +105,7 @@ from typing import NamedTuple
 import numpy as np
 
 from flindra import liberty, pex, sim
-from flindra.config import CheckError, Miss, spec, versus
+from flindra.config import CheckError, Miss, rail_short, spec
 
 ENTRY_KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
               "fall_transition": "transition", "rise_power": "power", "fall_power": "power",
@@ -308,10 +308,8 @@ def _rail_miss(windows, vdd: float, rail_margin: float, per: int) -> str | None:
     hi_v, lo_v = vdd * (1 - rail_margin), vdd * rail_margin
     for j, (qmax, qmin) in enumerate(windows):
         if qmax < hi_v or qmin > lo_v:
-            short = ([f"high only {versus(qmax, hi_v, 'at least', 'V')}"] if qmax < hi_v else []) \
-                + ([f"low only {versus(qmin, lo_v, 'at most', 'V')}"] if qmin > lo_v else [])
             return (f"in measured periods {per * j + 1}..{per * (j + 1)} Q "
-                    f"{' and '.join(short)}: Q does not reach the rail")
+                    f"{rail_short(qmax, qmin, hi_v, lo_v)}: Q does not reach the rail")
     return None
 
 
@@ -460,8 +458,9 @@ def constraint_outcome(before: float | None, samples, windows, crossings, t50, w
     text = "".join(map(str, bits))
     for k, (b, (qmax, qmin)) in enumerate(zip(bits, windows)):
         if (b and qmax < hi_v) or (not b and qmin > lo_v):
+            short = rail_short(qmax if b else None, None if b else qmin, hi_v, lo_v)
             return "undecided", (f"Q sampled {text} from the deciding edge; in period {k} it reads "
-                                 f"{b} but spans only {qmin:.3f} .. {qmax:.3f} V: not at the rail")
+                                 f"{b} but is {short}: not at the rail")
     counts = [0] * n
     for c in crossings:
         if c is None or c >= t50[n]:
@@ -499,8 +498,9 @@ def locate_deciding(samples, windows, settle: int, cycle_bits, vdd: float,
     for k in range(settle, m):
         qmax, qmin = windows[k]
         if (bits[k] and qmax < hi_v) or (not bits[k] and qmin > lo_v):
-            return None, (f"with the pin held, Q in period {k} reads {bits[k]} but spans only "
-                          f"{qmin:.3f} .. {qmax:.3f} V: not at the rail")
+            short = rail_short(qmax if bits[k] else None, None if bits[k] else qmin, hi_v, lo_v)
+            return None, (f"with the pin held, Q in period {k} reads {bits[k]} but is {short}: "
+                          "not at the rail")
     found = [k for k in range(settle + 1, settle + 1 + L) if bits[k - 1] == 1 and bits[k] == 0]
     if not found:
         return None, f"with the pin held, Q sampled {text} from period {settle} on: no fall in {L} periods"

@@ -178,6 +178,20 @@ def drawn_ties_by_island(layout: db.Layout, cell: str) -> list[list[tuple[float,
     return out
 
 
+def own_tie_lines(text: str, cell: str) -> int:
+    """How many ntap1 lines the .subckt `cell` of a CDL text holds (a slice's own NWell ties)."""
+    inside, count = False, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and _RTAP.match(line.strip()):
+            count += 1
+    return count
+
+
 def cdl_with_drawn_ties(text: str, cell: str, ties: list[tuple[float, float]],
                         islands: list[list[tuple[float, float]]] | None = None) -> str:
     """The hand CDL text with the ntap1 line(s) of `cell` sized as drawn: for grading only (see

@@ -142,3 +142,9 @@ def shown_pair(reason: str, sense: str, unit: str = "V") -> tuple[str, str]:
     m = re.search(rf"(-?[\d.]+) {unit} \(must be {sense} (-?[\d.]+) {unit}\)", reason)
     assert m, f"no '<value> {unit} (must be {sense} <limit> {unit})' in: {reason}"
     return m.group(1), m.group(2)
+
+
+def lvs_step(root: Path, cell: str, run: Path) -> subprocess.CompletedProcess:
+    """The sign-off LVS step (`python -m flindra lvs CELL RUN`) run in the tree `root`."""
+    return subprocess.run([sys.executable, "-m", "flindra", "lvs", cell, str(run)], cwd=root,
+                          capture_output=True, text=True, timeout=900)

@@ -277,8 +277,10 @@ def test_a_tie_drawn_shorter_matches_in_a_grade_only(ref_gds, tmp_path, tap_gds)
         assert lvs.run(col.flat_gds, col.cdl, col.topcell, run / "col_lvs").match is drawn
 
 
-def test_no_tie_loses_lvs(ref_gds, tmp_path):
-    """The tie's Activ and contacts gone (its label kept): the slice's LVS does not match."""
+@pytest.mark.parametrize("drawn", [True, False], ids=["grade", "signoff"])
+def test_no_tie_loses_lvs(ref_gds, tmp_path, drawn):
+    """The tie's Activ and contacts gone (its label kept): the slice's LVS does not match, in a
+    grade (ties sized as drawn) and in the sign-off (the hand CDL as committed)."""
     def edit(ly, top):
         act, cont = ly.layer(*L.layer("Activ")), ly.layer(*L.layer("Cont"))
         (tie,) = [s for s in top.shapes(act).each() if s.is_box() and s.box.center().y == H]
@@ -286,5 +288,5 @@ def test_no_tie_loses_lvs(ref_gds, tmp_path):
         for s in [s for s in top.shapes(cont).each() if s.box.center().y == H]:
             top.shapes(cont).erase(s)
     gds = damaged(ref_gds, tmp_path, edit, f"{CELL}.gds")
-    g, n, top = lvs.slice_for_lvs(gds, CELL, tmp_path / "alone" / "in")
+    g, n, top = lvs.slice_for_lvs(gds, CELL, tmp_path / "alone" / "in", ties_as_drawn=drawn)
     assert not lvs.run(g, n, top, tmp_path / "alone").match

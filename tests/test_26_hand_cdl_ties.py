@@ -10,13 +10,11 @@ LVS), and the NWell ties a slice draws itself (docs/template.md "Taller slices")
   matches there.
 """
 import re
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import apply_patch, repo_copy, sim_workers
+from conftest import apply_patch, lvs_step, repo_copy, sim_workers
 from flindra import column, config, grade, lvs
 from flindra import layout as L
 from flindra.config import REPO, spec
@@ -36,11 +34,6 @@ def tie_lines(cdl_text: str) -> list[tuple[str, str, str, str, float, float]]:
     return out
 
 
-def signoff(root, cell, run):
-    return subprocess.run([sys.executable, "-m", "flindra", "lvs", cell, str(run)], cwd=root,
-                          capture_output=True, text=True, timeout=900)
-
-
 @pytest.mark.parametrize("cell", DRAWN)
 def test_hand_cdl_ntap1_lines_state_the_drawn_ties(cell, tmp_path):
     """Each island's ntap1 line(s) of the hand CDL, bottom-up, equal the ties the committed
@@ -50,8 +43,8 @@ def test_hand_cdl_ntap1_lines_state_the_drawn_ties(cell, tmp_path):
     hand = [t for t in tie_lines((config.cell_dir(cell) / f"{cell}.cdl").read_text())
             if t[3] == "ntap1"]
     if cell == "fl_tap":
-        # the tap slice's N+ tie sits in the column's island, not in one of its own
-        assert [(a, p) for *_x, a, p in hand] == [(1.152, 8.28)]
+        # the tap slice's N+ tie sits in the column's island, not in an island of its own
+        assert [(a, p) for *_x, a, p in hand] == lvs.drawn_nwell_ties(L.read_gds(gds), cell)
         return
     nets = list(dict.fromkeys(t[2] for t in hand))
     assert len(nets) == len(islands), (hand, islands)
@@ -63,7 +56,7 @@ def test_hand_cdl_ntap1_lines_state_the_drawn_ties(cell, tmp_path):
 def test_signoff_matches_the_hand_cdl_as_committed(cell, tmp_path):
     """`python -m flindra lvs CELL`: the slice alone and the lab column against the hand CDLs
     as committed; the netlists it hands the kit LVS hold the committed ntap1 lines, unchanged."""
-    proc = signoff(REPO, cell, tmp_path / "run")
+    proc = lvs_step(REPO, cell, tmp_path / "run")
     assert proc.returncode == 0 and "column: netlists match" in proc.stdout, \
         proc.stdout + proc.stderr
     committed = tie_lines((config.cell_dir(cell) / f"{cell}.cdl").read_text())
@@ -147,7 +140,7 @@ def test_a_tie_drawn_otherwise_loses_signoff_not_the_grade(tmp_path):
     column); the grade's LVS, which takes tie sizes from the layout, matches."""
     root = repo_copy(tmp_path / "repo")
     apply_patch(REPO / "tests" / "damage" / "ties" / "fl_div23_x1_upper_tie_shorter.patch", root)
-    proc = signoff(root, DIV23, tmp_path / "signoff")
+    proc = lvs_step(root, DIV23, tmp_path / "signoff")
     assert proc.returncode == 1, proc.stdout + proc.stderr
     assert "slice with its labels: netlists don't match" in proc.stdout
     assert "column: netlists don't match" in proc.stdout
@@ -156,3 +149,4 @@ def test_a_tie_drawn_otherwise_loses_signoff_not_the_grade(tmp_path):
     assert islands[0] == [(0.2835, 2.49)] and islands[1] != [(0.4335, 3.49)]
     line = grade._check_lvs(DIV23, gds, tmp_path / "grade", 1)
     assert line.score == 1, line.render()
+    assert line.reason.endswith("the NWell ties' sizes are taken from the layout, not checked")

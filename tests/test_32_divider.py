@@ -775,7 +775,7 @@ def test_crosscheck_divide_by_3_spacing_at_its_tolerance(gap, side, where):
     ok, reason = decide3(_tq_m(M3, QR3, spacing))
     if where == "past":
         assert not ok and f"Q rises {gap + 1} and {gap + 2} are" in reason, reason
-        assert reason.endswith("CLK periods apart, not 3"), reason
+        assert reason.endswith(f"CLK periods apart, not 3 (within {X4['spacing_tol']:g} periods)"), reason
     else:
         assert ok, reason
 

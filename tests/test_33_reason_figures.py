@@ -86,6 +86,8 @@ def test_hysteresis_reason_names_the_sense(term, sense):
     assert got.startswith(f"tt {term} "), got
     shown_value, shown_limit = shown_pair(got, sense)
     assert shown_value != shown_limit, got
+    below = float(shown_value) < float(shown_limit)
+    assert below if sense == "at least" else not below, got
 
 
 def test_sim_sense_covers_every_term_of_the_verdict():

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import apply_patch, patch_header, repo_copy
+from conftest import apply_patch, lvs_step, patch_header, repo_copy
 from flindra.config import REPO, spec
 
 LABS = list(spec()["labs"])
@@ -36,11 +36,6 @@ def grade_in(root: Path, lab: str) -> tuple[int, dict, str]:
         if m:
             lines[m.group(1)] = (int(m.group(2)), int(m.group(3)), m.group(4), line)
     return proc.returncode, lines, proc.stdout + proc.stderr
-
-
-def lvs_in(root: Path, cell: str, run: Path) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "flindra", "lvs", cell, str(run)], cwd=root,
-                          capture_output=True, text=True, timeout=900)
 
 
 def damages_found(lab: str, root: Path = REPO) -> list[str]:
@@ -75,7 +70,7 @@ def damaged_runs(tmp_path_factory):
         base = tmp_path_factory.mktemp(f"{lab}-{patch.stem}")
         root = repo_copy(base / "repo")
         apply_patch(patch, root)
-        step = lvs_in(root, cell_of(lab), base / "lvs")
+        step = lvs_step(root, cell_of(lab), base / "lvs")
         return step, grade_in(root, lab)
 
     workers = max(1, (os.cpu_count() or 2) // 2)
@@ -126,5 +121,5 @@ def test_w_inside_tolerance_still_matches(tmp_path, cell):
     changed = text.replace(old, new)
     assert changed != text
     cdl.write_text(changed)
-    proc = lvs_in(root, cell, tmp_path / "run")
+    proc = lvs_step(root, cell, tmp_path / "run")
     assert proc.returncode == 0 and "netlists match" in proc.stdout, proc.stdout + proc.stderr

@@ -92,14 +92,15 @@ def test_planted_cases_exist():
 def test_lef_pin_moved_fails_the_block(damaged):
     proc = damaged["lef_pin_moved"]
     out = proc.stdout + proc.stderr
-    assert proc.returncode == 1, out
-    assert "LVS: netlists don't match" in proc.stdout or "DRC: 0 markers" not in proc.stdout, out
+    assert proc.returncode == 1 and "Traceback" not in out, out
+    assert "LVS: netlists don't match" in proc.stdout, out
+    assert re.search(r"^DRC: \d+ markers? \(.*M1\.d", proc.stdout, re.M), out
 
 
 def test_slice_on_a_vdd_row_fails_rails_and_lvs(damaged):
     proc = damaged["slice_on_odd_row"]
     out = proc.stdout + proc.stderr
-    assert proc.returncode == 1, out
+    assert proc.returncode == 1 and "Traceback" not in out, out
     assert "u_div (fl_tspc_div2_x1, 2 rows, FS) stands on row 3, whose bottom rail is VDD" in out
     assert "LVS: netlists don't match" in out
 
@@ -200,3 +201,41 @@ def test_sta_refuses_a_netlist_of_another_count(block_run, tmp_path):
     n = len(block.read_def(run / f"{B['top']}.def").comps)
     with pytest.raises(CheckError, match="instances"):
         block.sta(tmp_path / "sta", run / f"{B['top']}_routed.v", n + 1)
+
+
+def test_open_pins_against_the_spec(tmp_path):
+    """The netlist leaves open exactly the pins block.open_pins names: one more open pin (u_div's
+    CLK) is a problem, and so is a named pin that the netlist connects."""
+    v = REPO / B["netlist"]
+    assert block.open_pins(v) == sorted(B["open_pins"])
+    assert block.open_pin_problems(v) == []
+    more = tmp_path / "more.v"
+    more.write_text(v.read_text().replace(".CLK(clk_in), .Q(q_div)", ".CLK(), .Q(q_div)"))
+    got = block.open_pin_problems(more)
+    assert len(got) == 1 and "u_div/CLK" in got[0] and "does not name" in got[0], got
+    fewer = tmp_path / "fewer.v"
+    fewer.write_text(v.read_text().replace(".Q());", ".Q(pre_q));"))
+    got = block.open_pin_problems(fewer)
+    assert len(got) == 1 and "u_pre/Q" in got[0] and "connects" in got[0], got
+
+
+def test_sta_on_a_clock_that_times_nothing_is_an_error(block_run, tmp_path, monkeypatch):
+    """An SDC whose clock names no port of the netlist: OpenSTA warns and times nothing (its
+    worst slack is its infinity); an error, never a pass."""
+    run, _res = block_run
+    sdc = tmp_path / "bad.sdc"
+    sdc.write_text((REPO / B["sdc_file"]).read_text().replace("[get_ports clk_in]", "[get_ports nosuch]"))
+    real = block.settings()
+    monkeypatch.setattr(block, "settings", lambda: {**real, "sdc_file": sdc})
+    with pytest.raises(CheckError):
+        block.sta(tmp_path / "sta", run / f"{B['top']}_routed.v",
+                  len(block.read_def(run / f"{B['top']}.def").comps))
+
+
+def test_a_slice_off_the_rows_is_a_miss(tmp_path):
+    d = _def([("u_pre", "fl_div23_x1", 17280, 11340 + 2 * 3780, "N"),
+              ("u_inv", "fl_schm_inv_x1", 8640, 11340, "N"),
+              ("u_div", "fl_tspc_div2_x1", 8640, 11340 + 7 * 3780, "N")])
+    assert any("not on the core's rows" in p for p in block.rail_problems(d))
+    with pytest.raises(Miss, match="not on the core's rows"):
+        block.block_cdl(d, REPO / B["netlist"], tmp_path / "x.cdl")

@@ -28,6 +28,8 @@ and LVS on the result. `tests/test_71_block.py` runs it in CI. The values are sp
 5. **Rails.** Each slice stands on a row whose bottom rail is its own (`block.rail_problems`).
 6. **STA.** OpenSTA reads our Liberty of each corner (tt, ss), the routed netlist and the SDC
    (a 1 GHz clock on `clk_in`, `block.sdc`); the worst setup and hold slack must be at least 0.
+   A warning of OpenSTA (a port the SDC names that the netlist lacks, say), a count of clocks
+   other than one, or a worst slack at OpenSTA's infinity (nothing timed) is an error.
 7. **Merge.** KLayout's DEF reader with the kit's layer map puts our cells' GDS (from their
    generators) in for the LEF macros.
 8. **DRC.** The kit's `run_drc.py`, main and extra rules, no density (`flindra/drc.py`): zero
@@ -40,6 +42,8 @@ and LVS on the result. `tests/test_71_block.py` runs it in CI. The values are sp
    CDLs as committed, flattened so that every slice's NWell islands are the block's: a taller
    slice's inner island (`VPB_1` of `fl_div23_x1`) joins the row pair's NWell across the row.
    The fl_tap slices come from the DEF (the flow inserted them); they have no signal pins.
+10. **Open pins.** The netlist leaves open exactly the pins `block.open_pins` names (below);
+    another open pin, or a named pin that the netlist connects, fails the block.
 
 ## What the block does not do
 
