@@ -202,7 +202,7 @@ Each figure names the run that made it.
   (tt) and 3004 s (ss) of job time, 2065 s and 1836 s of them the setup / hold searches: per
   run about 1.4 x the time of the run before (15 runs a search against 13, the probe
   counted); why was not measured.
-- `make block` at commit 37e5052, on the 8-core machine of this project's kind: 16 s wall;
+- `make block` at commit 43276ac, on the 8-core machine of this project's kind: 27 s wall;
   rails: every slice on rows of its own rails; OpenSTA worst setup / hold slack 0.9022 / 0.0425
   ns at tt and 0.8415 / 0.0659 ns at ss (1 GHz clock, no route parasitics); the kit DRC 0
   markers in 862 rules (no density); the kit LVS "netlists match" (docs/block.md; two pins left
