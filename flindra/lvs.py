@@ -178,18 +178,25 @@ def drawn_ties_by_island(layout: db.Layout, cell: str) -> list[list[tuple[float,
     return out
 
 
-def own_tie_lines(text: str, cell: str) -> int:
-    """How many ntap1 lines the .subckt `cell` of a CDL text holds (a slice's own NWell ties)."""
-    inside, count = False, 0
-    for line in text.splitlines():
+def _tie_lines(lines: list[str], cell: str) -> list[tuple[int, re.Match]]:
+    """(index, match) of each ntap1 line inside the .subckt `cell` of a CDL's lines."""
+    out, inside = [], False
+    for i, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == cell
         elif words and words[0].lower() == ".ends":
             inside = False
-        elif inside and _RTAP.match(line.strip()):
-            count += 1
-    return count
+        elif inside:
+            m = _RTAP.match(line.strip())
+            if m:
+                out.append((i, m))
+    return out
+
+
+def own_tie_lines(text: str, cell: str) -> int:
+    """How many ntap1 lines the .subckt `cell` of a CDL text holds (a slice's own NWell ties)."""
+    return len(_tie_lines(text.splitlines(), cell))
 
 
 def cdl_with_drawn_ties(text: str, cell: str, ties: list[tuple[float, float]],
@@ -215,41 +222,26 @@ def cdl_with_drawn_ties(text: str, cell: str, ties: list[tuple[float, float]],
     if not flat:
         return text
     lines = text.splitlines()
-    pairs: list[tuple[str, str]] = []
-    name = None
-    inside = False
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        m = _RTAP.match(line.strip()) if inside else None
-        if m:
-            name = name or m.group(1)
-            if (m.group(2), m.group(3)) not in pairs:
-                pairs.append((m.group(2), m.group(3)))
-    if not pairs:
+    found = _tie_lines(lines, cell)
+    if not found:
         return text
+    name = found[0][1].group(1)
+    pairs: list[tuple[str, str]] = []
+    for _i, m in found:
+        if (m.group(2), m.group(3)) not in pairs:
+            pairs.append((m.group(2), m.group(3)))
     if len(pairs) > 1 and islands is not None and len(islands) == len(pairs):
         sized = [(a, b, t) for (a, b), isl in zip(pairs, islands) for t in isl]
     else:
         sized = [(pairs[0][0], pairs[0][1], t) for t in flat]
-    out, inside, done = [], False, False
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        if inside and _RTAP.match(line.strip()):
-            if not done:
-                for k, (a, b, (area, perim)) in enumerate(sized):
-                    out.append(f"{name}{'' if k == 0 else f'_{k}'} {a} {b} ntap1 "
-                               f"A={area:.6g}p P={perim:.6g}u")
-                done = True
-            continue
-        out.append(line)
+    at = {i for i, _m in found}
+    out = []
+    for i, line in enumerate(lines):
+        if i == found[0][0]:
+            out += [f"{name}{'' if k == 0 else f'_{k}'} {a} {b} ntap1 A={area:.6g}p P={perim:.6g}u"
+                    for k, (a, b, (area, perim)) in enumerate(sized)]
+        if i not in at:
+            out.append(line)
     return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
