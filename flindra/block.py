@@ -11,7 +11,10 @@ Steps, each in RUN_DIR:
 2. rails: every slice stands on a row whose bottom rail is the slice's bottom rail (VSS for
    R0 and for every slice of an even number of rows; a one-row slice in MX stands on an MX row).
 3. STA: OpenSTA reads our Liberty of every corner on the routed netlist with the block's SDC;
-   the worst setup and hold slack must be at least 0 at every corner.
+   the worst setup and hold slack must be at least 0 at every corner. A second method
+   (flindra/tables_sta.py: the Liberty tables read with liberty-parser and walked over the same
+   netlist and SDC) must give each corner's worst setup and hold slack within block.sta_agree_ns
+   of OpenSTA's; otherwise the STA step cannot decide (CheckError).
 4. merge: our cells' GDS (from their generators) put in for the LEF macros of the routed DEF
    (KLayout's DEF reader with the kit's layer map).
 5. DRC: the kit's run_drc.py on the merged GDS, no density (flindra/drc.py): zero markers.
@@ -33,7 +36,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from flindra import column, config, drc, lvs
+from flindra import column, config, drc, lvs, tables_sta
 from flindra import layout as L
 from flindra.cdl import logical_lines, subckt_ports
 from flindra.config import REPO, CheckError, pdk_root, spec, tool
@@ -50,7 +53,8 @@ def settings() -> dict:
                "sdc": dict(b["sdc"]), "core": {k: int(v) for k, v in b["core"].items()},
                "tap_distance_um": float(b["tap_distance_um"]), "tracks": dict(b["tracks"]),
                "signal_layers": list(b["signal_layers"]), "ring": dict(b["ring"]),
-               "fixed": dict(b["fixed"]), "open_pins": list(b["open_pins"])}
+               "fixed": dict(b["fixed"]), "open_pins": list(b["open_pins"]),
+               "sta_agree_ns": float(b["sta_agree_ns"])}
     except (KeyError, TypeError, ValueError) as exc:
         raise CheckError(f"spec.yaml block incomplete: {exc!r}") from exc
     return out
@@ -513,6 +517,25 @@ def sta(run_dir: Path, routed: Path, instances: int) -> dict[str, dict[str, floa
     return out
 
 
+def second_method(routed: Path) -> dict[str, dict[str, float]]:
+    """Worst setup (max) and hold (min) slack in ns per corner by flindra/tables_sta.py: our
+    Liberty of each corner read with liberty-parser, the routed netlist and the block's SDC."""
+    sdc = tables_sta.read_block_sdc(settings()["sdc_file"])
+    return {c: tables_sta.worst_slacks(routed, liberty(c), sdc) for c in spec()["corners"]}
+
+
+def check_sta(opensta: dict[str, dict[str, float]], tables: dict[str, dict[str, float]]) -> None:
+    """CheckError unless OpenSTA's figures and the second method's agree within
+    block.sta_agree_ns at every corner and kind."""
+    missing = [c for c in spec()["corners"] if c not in opensta or c not in tables]
+    if missing:
+        raise CheckError(f"no STA slack of both methods for corner(s) {missing}")
+    bad = tables_sta.disagreements(opensta, tables, settings()["sta_agree_ns"])
+    if bad:
+        raise CheckError("the block's STA figures disagree with the second method: "
+                         + "; ".join(bad))
+
+
 def slack_problems(slacks: dict[str, dict[str, float]]) -> list[str]:
     """Setup (max) and hold (min) slack at least 0 at every corner of spec.yaml."""
     missing = [c for c in spec()["corners"] if c not in slacks]
@@ -536,6 +559,7 @@ class BlockResult:
     open_pins: list[str]
     rails: list[str]
     slack: dict
+    tables: dict
     drc: drc.DrcResult
     lvs: lvs.LvsResult
 
@@ -556,12 +580,14 @@ def run(run_dir: Path, repo: Path = REPO) -> BlockResult:
     d = read_def(def_path)
     rails = rail_problems(d)
     slack = sta(run_dir, run_dir / f"{s['top']}_routed.v", len(d.comps))
+    tables = second_method(run_dir / f"{s['top']}_routed.v")
+    check_sta(slack, tables)
     merged = merge(def_path, run_dir, repo)
     drc_res = drc.run(merged, s["top"], run_dir / "drc")
     flat = flat_for_lvs(merged, d, run_dir / "lvs_in" / f"{s['top']}_flat.gds")
     cdl = block_cdl(d, repo / spec()["block"]["netlist"], run_dir / "lvs_in" / f"{s['top']}.cdl")
     lvs_res = lvs.run(flat, cdl, s["top"], run_dir / "lvs")
-    return BlockResult(pins, rails, slack, drc_res, lvs_res)
+    return BlockResult(pins, rails, slack, tables, drc_res, lvs_res)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -578,8 +604,11 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     print(f"open pins: {'; '.join(res.open_pins) or 'as spec.yaml block.open_pins names them'}")
     print(f"rails: {'; '.join(res.rails) or 'every slice on rows of its own rails'}")
-    print("STA: " + "; ".join(f"{c} setup {v['max']:.4f} ns, hold {v['min']:.4f} ns"
-                              for c, v in res.slack.items()))
+    print("STA (OpenSTA): " + "; ".join(f"{c} setup {v['max']:.4f} ns, hold {v['min']:.4f} ns"
+                                        for c, v in res.slack.items()))
+    print("STA (Liberty tables, flindra/tables_sta.py): "
+          + "; ".join(f"{c} setup {v['max']:.4f} ns, hold {v['min']:.4f} ns"
+                      for c, v in res.tables.items()))
     print(f"DRC: {res.drc.summary()}")
     print(f"LVS: {res.lvs.summary()}")
     bad = res.problems()

@@ -148,3 +148,19 @@ def lvs_step(root: Path, cell: str, run: Path) -> subprocess.CompletedProcess:
     """The sign-off LVS step (`python -m flindra lvs CELL RUN`) run in the tree `root`."""
     return subprocess.run([sys.executable, "-m", "flindra", "lvs", cell, str(run)], cwd=root,
                           capture_output=True, text=True, timeout=900)
+
+
+def block_in_copies(patches: list[Path], factory) -> dict[str, subprocess.CompletedProcess]:
+    """The block flow (`python -m flindra.block RUN`) in a copy of the repository for each patch,
+    the patch applied; all side by side. {patch stem: the finished process}."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(patch):
+        base = factory.mktemp(patch.stem)
+        root = repo_copy(base / "repo")
+        apply_patch(patch, root)
+        return subprocess.run([sys.executable, "-m", "flindra.block", str(base / "run")],
+                              cwd=root, capture_output=True, text=True, timeout=1800)
+
+    with ThreadPoolExecutor(max_workers=max(1, len(patches))) as pool:
+        return dict(zip([p.stem for p in patches], pool.map(one, patches)))

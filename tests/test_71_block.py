@@ -9,13 +9,10 @@ cut short, no openroad, a Liberty cut short, a route log without its count. Limi
 below 0 at one corner and kind while the rest pass; a slice on each kind of wrong row."""
 import re
 import shutil
-import subprocess
-import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import apply_patch, patch_header, repo_copy, truncated_copy
+from conftest import block_in_copies, patch_header, repo_copy, truncated_copy
 from flindra import block, config
 from flindra.config import REPO, CheckError, Miss, spec
 
@@ -70,16 +67,7 @@ def test_sdc_holds_the_spec_values():
 
 @pytest.fixture(scope="module")
 def damaged(tmp_path_factory):
-    def one(patch):
-        base = tmp_path_factory.mktemp(patch.stem)
-        root = repo_copy(base / "repo")
-        apply_patch(patch, root)
-        proc = subprocess.run([sys.executable, "-m", "flindra.block", str(base / "run")],
-                              cwd=root, capture_output=True, text=True, timeout=1800)
-        return proc
-
-    with ThreadPoolExecutor(max_workers=len(PATCHES)) as pool:
-        return dict(zip([p.stem for p in PATCHES], pool.map(one, PATCHES)))
+    return block_in_copies(PATCHES, tmp_path_factory)
 
 
 def test_planted_cases_exist():

@@ -26,8 +26,10 @@ rows); `make compare-lab4` sets it beside the same 2/3 function built from kit c
 
 `make block` places and routes a block of every central cell with OpenROAD on the
 FlindraSlice site (the kit's technology LEF and our LEFs), reads our Liberty in OpenSTA on the
-routed netlist, merges our cells' GDS into the routed layout and runs the kit's DRC (no density)
-and LVS against a netlist built from the hand CDLs ([docs/block.md](docs/block.md)). Two pins
+routed netlist (its worst setup and hold slacks held to a second method that walks the same
+Liberty tables in Python, `flindra/tables_sta.py`), merges our cells' GDS into the routed layout
+and runs the kit's DRC (no density) and LVS against a netlist built from the hand CDLs
+([docs/block.md](docs/block.md)). Two pins
 no router reaches (under a Metal2 pass-through track) are left open, and the slices of two and
 four rows are placed by the script, not by the flow's placer: docs/block.md and UNMET.md say
 why.

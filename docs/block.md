@@ -30,6 +30,21 @@ and LVS on the result. `tests/test_71_block.py` runs it in CI. The values are sp
    (a 1 GHz clock on `clk_in`, `block.sdc`); the worst setup and hold slack must be at least 0.
    A warning of OpenSTA (a port the SDC names that the netlist lacks, say), a count of clocks
    other than one, or a worst slack at OpenSTA's infinity (nothing timed) is an error.
+   **A second method holds the figures**: `flindra/tables_sta.py` reads the same Liberty files
+   with liberty-parser and walks their tables over the same routed netlist and SDC in Python,
+   as the block's OpenSTA run has them (an ideal clock with slew 0, input ports at their delay
+   with slew 0, no load on the output ports, each net loaded by its input pins' rise / fall
+   capacitance, no parasitics, no derates; arrivals and slews per edge, the latest and greatest
+   for setup, the earliest and least for hold; tables looked up bilinearly, linear past their
+   index ends). Each corner's worst setup and hold slack of the two methods must agree within
+   `block.sta_agree_ns` (1e-4 ns; on the committed block they differ by under 1e-6 ns), or the
+   step cannot decide (an error). A timing type, SDC line or clock wiring the second method
+   does not know is an error too, never a pass. `tests/test_72_block_sta.py` holds it: the two
+   damages of the STA step of the case c-block-sta-figures (every corner reading the tt
+   Liberty; setup and hold read from each other's command) fail; the second method gives the
+   case's figures on the Liberty of commit 3bc1cc7 (`tests/fixtures/block_sta/`); OpenSTA and
+   the second method agree on netlists wired four other ways, each with its instances in both
+   orders.
 7. **Merge.** KLayout's DEF reader with the kit's layer map puts our cells' GDS (from their
    generators) in for the LEF macros.
 8. **DRC.** The kit's `run_drc.py`, main and extra rules, no density (`flindra/drc.py`): zero
