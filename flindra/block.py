@@ -53,7 +53,7 @@ def settings() -> dict:
                "sdc": dict(b["sdc"]), "core": {k: int(v) for k, v in b["core"].items()},
                "tap_distance_um": float(b["tap_distance_um"]), "tracks": dict(b["tracks"]),
                "signal_layers": list(b["signal_layers"]), "ring": dict(b["ring"]),
-               "fixed": dict(b["fixed"]), "open_pins": list(b["open_pins"]),
+               "fixed": dict(b["fixed"]),
                "sta_agree_ns": float(b["sta_agree_ns"])}
     except (KeyError, TypeError, ValueError) as exc:
         raise CheckError(f"spec.yaml block incomplete: {exc!r}") from exc
@@ -298,15 +298,12 @@ def open_pins(netlist: Path) -> list[str]:
 
 
 def open_pin_problems(netlist: Path) -> list[str]:
-    """The pins left open against spec.yaml block.open_pins (the pins no router reaches)."""
-    have, want = set(open_pins(netlist)), set(settings()["open_pins"])
-    out = []
-    if have - want:
-        out.append(f"pins left open that spec.yaml block.open_pins does not name: "
-                   f"{', '.join(sorted(have - want))}")
-    if want - have:
-        out.append(f"block.open_pins names pins the netlist connects: {', '.join(sorted(want - have))}")
-    return out
+    """Every signal pin of every instance wired: one problem naming the pins left open, or []."""
+    have = open_pins(netlist)
+    if have:
+        return [f"signal pins left open: {', '.join(have)} (the block wires every signal pin of "
+                "every instance)"]
+    return []
 
 
 def _inner_bodies(cell: str) -> list[str]:
@@ -602,7 +599,7 @@ def main(argv: list[str] | None = None) -> int:
     except config.Miss as exc:
         print(f"MISS: {exc}", file=sys.stderr)
         return 1
-    print(f"open pins: {'; '.join(res.open_pins) or 'as spec.yaml block.open_pins names them'}")
+    print(f"open pins: {'; '.join(res.open_pins) or 'none: every signal pin of every instance wired'}")
     print(f"rails: {'; '.join(res.rails) or 'every slice on rows of its own rails'}")
     print("STA (OpenSTA): " + "; ".join(f"{c} setup {v['max']:.4f} ns, hold {v['min']:.4f} ns"
                                         for c, v in res.slack.items()))

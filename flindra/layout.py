@@ -407,6 +407,32 @@ def passthrough_tracks() -> dict[str, int]:
     return tracks
 
 
+def access_tracks() -> list[int]:
+    """The x (dbu) of the slice's Metal2 tracks a router may drop a Via1 on: the template's x
+    grid offset by half a pitch (the pass-through grid), less the pass-through tracks. A Metal2
+    pad on any of them keeps M2.b from the pass-throughs (checked here)."""
+    pitch, w = tpl("x_grid"), tpl("slice_width")
+    through = set(passthrough_tracks().values())
+    pad_half = rule("V1_a") // 2 + rule("Mn_c")
+    pw_half = um(template()["passthrough"]["width"]) // 2
+    out = []
+    for x in range(pitch // 2, w, pitch):
+        if x in through:
+            continue
+        if any(abs(x - t) - pad_half - pw_half < rule("Mn_b") for t in through):
+            raise CheckError(f"a Via1 pad on the track at {x} dbu is closer than M2.b to a "
+                             "pass-through")
+        out.append(x)
+    return out
+
+
+def via1_m1_half() -> tuple[int, int]:
+    """Half the Metal1 a Via1 needs around its centre: (V1.a/2 + V1.c, V1.a/2 + V1.c1), the
+    least half extent on one axis and the endcap half extent on the other."""
+    half = on_grid(rule("V1_a") // 2, "V1.a/2")
+    return half + rule("V1_c"), half + rule("V1_c1")
+
+
 def generator_main(build, cell: str, argv=None) -> Path:
     """The command line every generator script shares: `python SCRIPT --out FILE.gds`."""
     ap = argparse.ArgumentParser(description=f"Draw the {cell} slice (klayout.db).")

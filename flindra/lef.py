@@ -505,6 +505,9 @@ def lef_problems(lef: Path, gds: Path, cell: str) -> list[str]:
     for pin in m.pins:
         if pin.name not in roles:
             problems.append(f"pin {pin.name} of the LEF is not a pin of {cell} (spec.yaml cells.{cell}.pins)")
+        elif roles[pin.name][1] == "signal" and pin.rects and via_site(m, pin, dbu) is None:
+            problems.append(f"pin {pin.name}: no Via1 fits its Metal1 on a Metal2 track a router can "
+                            "reach (layout.access_tracks: the x grid less the pass-throughs)")
 
     lef_shapes: dict[str, db.Region] = {}
     for r in [r for p in m.pins for r in p.rects] + m.obs:
@@ -517,6 +520,38 @@ def lef_problems(lef: Path, gds: Path, cell: str) -> list[str]:
                 problems.append(f"{layer_name} of the GDS at ({_um(bb.left, dbu)} {_um(bb.bottom, dbu)} "
                                 f"{_um(bb.right, dbu)} {_um(bb.top, dbu)}) is in no pin and no OBS of the LEF")
     return problems
+
+
+def via_site(macro: Macro, pin: Pin, dbu: float) -> tuple[int, int] | None:
+    """A place (x, y in dbu) for a router's Via1 on the pin, as OpenROAD's detailed router
+    found them in the block (docs/block.md): the cut centred on a Metal2 track the slice leaves
+    free (layout.access_tracks, whose pads keep M2.b from the pass-throughs), the Via1's Metal1
+    (the cut with V1.c on two opposite sides and V1.c1 on the other two, either way round)
+    overlapping or touching the pin's Metal1 (the router fills what lies between with Metal1),
+    and M1.b from the Metal1 of every other pin and of the OBS. The lowest such place on the
+    first track that has one, or None."""
+    import klayout.db as db
+
+    from flindra import layout as L
+
+    def m1(rects):
+        return db.Region([_box(r, dbu) for r in rects if r.layer == "Metal1"]).merged()
+    metal = m1(pin.rects)
+    others = m1([r for p in macro.pins if p is not pin for r in p.rects] + macro.obs)
+    if metal.is_empty():
+        return None
+    narrow, endcap = L.via1_m1_half()
+    space = L.rule("M1_b")
+    bb = metal.bbox()
+    for x in L.access_tracks():
+        for y in range(bb.bottom - endcap, bb.top + endcap + 1, L.grid_dbu()):
+            for hx, hy in ((narrow, endcap), (endcap, narrow)):
+                foot = db.Region(db.Box(x - hx, y - hy, x + hx, y + hy))
+                if foot.interacting(metal).is_empty():
+                    continue
+                if (others & foot.sized(space)).is_empty():
+                    return x, y
+    return None
 
 
 def check_lef_against_gds(lef: Path, gds: Path, cell: str) -> None:

@@ -329,7 +329,8 @@ def test_compare_ignores_whitespace_only(tmp_path):
     r = rect_of(INV, "A")
     moved = edited(tmp_path, INV, replace_rect(r, r.x1 + STEP, r.y1, r.x2 + STEP, r.y2), "moved.lef")
     diff = lef.compare_lef(committed(INV), moved)
-    assert len(diff) == 2 and diff[0].startswith("-RECT 1.875") and diff[1].startswith("+RECT 1.880")
+    assert len(diff) == 2 and diff[0].startswith(f"-RECT {r.x1:.3f}") \
+        and diff[1].startswith(f"+RECT {r.x1 + STEP:.3f}")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -425,3 +426,77 @@ def test_lef_pin_moved_patch_is_caught(lef_run, tmp_path):
     apply_patch(PATCH, root)
     with pytest.raises(Miss, match="pin A: RECT"):
         lef.check_lef_against_gds(root / rel, lef_run[INV][0], INV)
+
+
+# ---------------------------------------------------------------------------------------------
+# pin access: a router's Via1 on a Metal2 track the slice leaves free (lef.via_site, held in
+# lef_problems; the routed block of tests/test_71_block.py wires every signal pin)
+
+DBU = L.dbu_um()
+OLD = REPO / "tests" / "fixtures" / "pin_access"
+
+
+def signal_pins(cell, m):
+    return [p for p in m.pins if lef.pin_roles(cell)[p.name][1] == "signal"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_signal_pin_has_a_via_site(cell):
+    (m,) = lef.read_lef(committed(cell)).macros
+    for p in signal_pins(cell, m):
+        assert lef.via_site(m, p, DBU) is not None, p.name
+
+
+@pytest.mark.parametrize("cell,pin", [(INV, "A"), ("fl_div23_x1", "Q")])
+def test_the_pins_of_3bc1cc7_under_the_d_track_have_none(cell, pin):
+    """The LEFs of commit 3bc1cc7, where OpenROAD found no access point for these two pins:
+    the one pin has no via site while the cell's other signal pins have one."""
+    (m,) = lef.read_lef(OLD / f"{cell}_3bc1cc7.lef").macros
+    for p in signal_pins(cell, m):
+        assert (lef.via_site(m, p, DBU) is None) == (p.name == pin), p.name
+
+
+def test_a_pin_out_of_reach_is_a_miss(lef_run, tmp_path):
+    gds, _ = lef_run[INV]
+    r = rect_of(INV, "A")
+    path = edited(tmp_path, INV, replace_rect(r, 1.875, 0.990, 2.135, 1.340))
+    problems = lef.lef_problems(path, gds, INV)
+    assert any(p.startswith("pin A: no Via1 fits") for p in problems), problems
+    assert not any(p.startswith("pin Y:") for p in problems), problems
+
+
+def _macro(pin_rect, obs=()):
+    pin = lef.Pin("P", "input", "signal", [[lef.Rect("Metal1", *pin_rect)]])
+    return lef.Macro("m", pins=[pin], obs=[lef.Rect("Metal1", *o) for o in obs]), pin
+
+
+def test_via_site_limits():
+    """One track (1.20 um) reaches the pin; a Via1's Metal1 reaches 0.105 um across it and
+    0.145 um along it (V1.a/2 + V1.c, + V1.c1), and keeps M1.b (0.18 um) from other Metal1:
+    each limit met, and one grid step past it, on each side."""
+    narrow, endcap = (v * DBU for v in L.via1_m1_half())
+    space, x = L.rule("M1_b") * DBU, 1.20
+    assert 1.20 / DBU in L.access_tracks()
+    pin = (1.10, 1.0, 1.30, 2.0)
+    right, left = x + narrow + space, x - narrow - space
+    for obs_x, ok in ((right, True), (right - STEP, False)):
+        m, p = _macro(pin, [(obs_x, 0.0, obs_x + 0.16, 3.0)])
+        assert (lef.via_site(m, p, DBU) is not None) is ok, obs_x
+    for obs_x, ok in ((left, True), (left + STEP, False)):
+        m, p = _macro(pin, [(obs_x - 0.16, 0.0, obs_x, 3.0)])
+        assert (lef.via_site(m, p, DBU) is not None) is ok, obs_x
+    for edge, ok in ((x + endcap, True), (x + endcap + STEP, False)):      # a pin right of it
+        m, p = _macro((edge, 1.0, edge + 0.15, 2.0))
+        assert (lef.via_site(m, p, DBU) is not None) is ok, edge
+    for edge, ok in ((x - endcap, True), (x - endcap - STEP, False)):      # a pin left of it
+        m, p = _macro((edge - 0.15, 1.0, edge, 2.0))
+        assert (lef.via_site(m, p, DBU) is not None) is ok, edge
+
+
+def test_a_pin_on_a_passthrough_track_only_has_none():
+    d = L.passthrough_tracks()["D"] * DBU
+    m, p = _macro((d - 0.06, 1.0, d + 0.06, 2.0))
+    assert lef.via_site(m, p, DBU) is None
+    m, p = _macro((d - 0.06, 1.0, d + 0.06, 2.0), [])
+    p.ports = []
+    assert lef.via_site(m, p, DBU) is None

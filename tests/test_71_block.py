@@ -3,16 +3,20 @@ FlindraSlice site and routed by OpenROAD, OpenSTA on the routed netlist with our
 cells' GDS merged into the routed GDS, the kit's DRC (no density) and LVS against a netlist
 built from the hand CDLs.
 
+Every signal pin of every instance is wired (the case c-block-open-pins: the prescaler's Q into
+the Schmitt input A is the committed netlist); two other wirings are placed and routed too.
+
 Planted cases (patches in tests/damage/block/, applied to a copy of the repository): a LEF pin
-moved off its shape; a two-row slice on a row whose bottom rail is VDD. Garbled inputs: a DEF
-cut short, no openroad, a Liberty cut short, a route log without its count. Limits: slack just
-below 0 at one corner and kind while the rest pass; a slice on each kind of wrong row."""
+moved off its shape; a two-row slice on a row whose bottom rail is VDD; the Schmitt inverter's A
+put back under the D pass-through, where no router reaches it. Garbled inputs: a DEF cut short,
+no openroad, a Liberty cut short, a route log without its count. Limits: slack just below 0 at
+one corner and kind while the rest pass; a slice on each kind of wrong row; one pin left open."""
 import re
 import shutil
 
 import pytest
 
-from conftest import block_in_copies, patch_header, repo_copy, truncated_copy
+from conftest import apply_patch, block_in_copies, patch_header, repo_copy, truncated_copy
 from flindra import block, config
 from flindra.config import REPO, CheckError, Miss, spec
 
@@ -28,6 +32,7 @@ def block_run(tmp_path_factory):
 
 def test_block_passes(block_run):
     run, res = block_run
+    assert res.open_pins == [] and block.open_pins(REPO / B["netlist"]) == []
     assert res.rails == []
     assert res.drc.clean, res.drc.summary()
     assert res.lvs.match, res.lvs.summary()
@@ -71,7 +76,8 @@ def damaged(tmp_path_factory):
 
 
 def test_planted_cases_exist():
-    assert [p.stem for p in PATCHES] == ["lef_pin_moved", "slice_on_odd_row"]
+    assert [p.stem for p in PATCHES] == ["lef_pin_moved", "schmitt_a_under_passthrough",
+                                         "slice_on_odd_row"]
     for p in PATCHES:
         assert "deliberate test bug" in p.read_text().splitlines()[0].lower()
         assert patch_header(p) == {}
@@ -93,19 +99,54 @@ def test_slice_on_a_vdd_row_fails_rails_and_lvs(damaged):
     assert "LVS: netlists don't match" in out
 
 
-def test_open_pins_are_out_of_the_routers_reach(tmp_path):
-    """The pins spec.yaml block.open_pins names are left open because no router reaches them:
-    a copy of the netlist that connects them makes OpenROAD stop, naming each (DRT-0073)."""
+def test_a_pin_under_a_passthrough_stops_the_router(damaged):
+    """A's LEF shape put back under the D pass-through (as at commit 3bc1cc7): OpenROAD finds
+    no access point for it, and the block cannot be routed (an error, exit 2)."""
+    proc = damaged["schmitt_a_under_passthrough"]
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 2 and "Traceback" not in out, out
+    assert "No access point for u_inv/A" in proc.stderr, out
+
+
+def test_case_netlist_is_the_blocks(tmp_path):
+    """The case c-block-open-pins (its patch in tests/fixtures/pin_access/) applied to the block
+    netlist of commit 3bc1cc7 gives the committed netlist's instances and nets."""
+    root = tmp_path / "case"
+    (root / "block").mkdir(parents=True)
+    (root / "block" / "fl_block.v").write_text(
+        (REPO / "tests" / "fixtures" / "block_sta" / "fl_block_3bc1cc7.v").read_text())
+    apply_patch(REPO / "tests" / "fixtures" / "pin_access" / "join_pre_q_to_inv_a.patch", root)
+    case = block.read_netlist(root / "block" / "fl_block.v")
+    assert case == block.read_netlist(REPO / B["netlist"])
+    assert block.open_pins(root / "block" / "fl_block.v") == []
+
+
+OTHER_WIRINGS = {
+    # the TSPC's output into the Schmitt input; the prescaler's output leaves the block
+    "div_into_schmitt": ("fl_div23_x1 u_pre (.CLK(clk_in), .MC(mc), .Q(q_inv));",
+                         "fl_tspc_div2_x1 u_div (.CLK(clk_in), .Q(q_div));",
+                         "fl_schm_inv_x1 u_inv (.A(q_div), .Y(sy));"),
+    # the input through the Schmitt inverter into MC
+    "mc_through_schmitt": ("fl_div23_x1 u_pre (.CLK(clk_in), .MC(mc_n), .Q(q_inv));",
+                           "fl_tspc_div2_x1 u_div (.CLK(clk_in), .Q(q_div));",
+                           "fl_schm_inv_x1 u_inv (.A(mc), .Y(mc_n));"),
+}
+
+
+@pytest.mark.parametrize("wiring", list(OTHER_WIRINGS))
+def test_other_wirings_route(wiring, tmp_path):
+    """Every signal pin wired another way: placed and routed with no violation (each pin has an
+    access point whatever net it is on)."""
     root = repo_copy(tmp_path / "repo")
     v = root / B["netlist"]
     text = v.read_text()
-    text = text.replace(".Q());", ".Q(pre_q));").replace(".A(),", ".A(pre_q),")
-    assert "pre_q));" in text and ".A(pre_q)" in text
-    v.write_text(text)
-    with pytest.raises(CheckError) as exc:
-        block.place_route(tmp_path / "run", root)
-    named = re.findall(r"No access point for (\S+) ", str(exc.value))
-    assert sorted(named) == sorted(B["open_pins"]), str(exc.value)
+    head = text[:text.index("  fl_div23_x1 u_pre")]
+    if wiring == "div_into_schmitt":
+        head = head.replace("  output q_inv;\n", "  output q_inv;\n  wire sy;\n")
+    v.write_text(head + "".join(f"  {ln}\n" for ln in OTHER_WIRINGS[wiring]) + "endmodule\n")
+    assert block.open_pins(v) == []
+    d = block.read_def(block.place_route(tmp_path / "run", root))
+    assert {n for n, *_r in d.comps} >= {"u_pre", "u_div", "u_inv"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -191,20 +232,18 @@ def test_sta_refuses_a_netlist_of_another_count(block_run, tmp_path):
         block.sta(tmp_path / "sta", run / f"{B['top']}_routed.v", n + 1)
 
 
-def test_open_pins_against_the_spec(tmp_path):
-    """The netlist leaves open exactly the pins block.open_pins names: one more open pin (u_div's
-    CLK) is a problem, and so is a named pin that the netlist connects."""
+def test_an_open_pin_fails(tmp_path):
+    """The committed netlist wires every signal pin; one pin left open (u_div's CLK, or the
+    prescaler's Q) is a problem naming it."""
     v = REPO / B["netlist"]
-    assert block.open_pins(v) == sorted(B["open_pins"])
     assert block.open_pin_problems(v) == []
-    more = tmp_path / "more.v"
-    more.write_text(v.read_text().replace(".CLK(clk_in), .Q(q_div)", ".CLK(), .Q(q_div)"))
-    got = block.open_pin_problems(more)
-    assert len(got) == 1 and "u_div/CLK" in got[0] and "does not name" in got[0], got
-    fewer = tmp_path / "fewer.v"
-    fewer.write_text(v.read_text().replace(".Q());", ".Q(pre_q));"))
-    got = block.open_pin_problems(fewer)
-    assert len(got) == 1 and "u_pre/Q" in got[0] and "connects" in got[0], got
+    for name, old, new in (("u_div/CLK", ".CLK(clk_in), .Q(q_div)", ".CLK(), .Q(q_div)"),
+                           ("u_pre/Q", ".Q(pre_q));", ".Q());")):
+        more = tmp_path / f"{name.replace('/', '_')}.v"
+        assert old in v.read_text()
+        more.write_text(v.read_text().replace(old, new))
+        got = block.open_pin_problems(more)
+        assert len(got) == 1 and name in got[0] and "left open" in got[0], got
 
 
 def test_sta_on_a_clock_that_times_nothing_is_an_error(block_run, tmp_path, monkeypatch):

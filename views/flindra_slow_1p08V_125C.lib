@@ -89,13 +89,13 @@ library (flindra_slow_1p08V_125C) {
     /* VTL (A falling); the delays hold the time A takes from 50 % to VTH or VTL. */
     /* characterised by flindra/charz.py: ngspice, 1 ps steps, reltol 0.0001; input ramps 0-100 % in transition/0.6 */
     area : 16.3296;
-    cell_leakage_power : 859.603;
+    cell_leakage_power : 859.604;
     leakage_power () {
       value : 1072.79;
       when : "A&!Y";
     }
     leakage_power () {
-      value : 646.417;
+      value : 646.418;
       when : "!A&Y";
     }
     pin (Y) {
@@ -111,52 +111,52 @@ library (flindra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.132628, 0.337972, 0.481783, 0.719903, 1.11885, 1.78396, 2.89262", \
-            "0.163576, 0.375617, 0.520324, 0.759065, 1.15843, 1.8238, 2.93263", \
-            "0.20424, 0.418646, 0.563961, 0.803179, 1.20289, 1.86851, 2.97753", \
-            "0.292029, 0.510737, 0.657111, 0.897238, 1.29765, 1.96377, 3.07315", \
-            "0.458146, 0.698485, 0.846998, 1.08897, 1.49087, 2.15808, 3.26821", \
-            "0.749437, 1.06827, 1.22327, 1.47027, 1.87597, 2.54594, 3.65797", \
-            "1.26789, 1.73783, 1.94618, 2.21862, 2.63723, 3.31601, 4.43391" \
+            "0.133232, 0.33847, 0.482272, 0.720387, 1.11933, 1.78444, 2.89309", \
+            "0.164044, 0.37607, 0.520774, 0.759512, 1.15887, 1.82424, 2.93308", \
+            "0.204682, 0.419083, 0.564397, 0.803616, 1.20333, 1.86894, 2.97797", \
+            "0.292481, 0.511156, 0.657532, 0.897662, 1.29807, 1.96419, 3.07358", \
+            "0.458772, 0.698891, 0.847403, 1.08938, 1.49128, 2.15849, 3.26863", \
+            "0.750325, 1.06869, 1.22367, 1.47067, 1.87637, 2.54634, 3.65839", \
+            "1.26916, 1.73842, 1.94666, 2.21902, 2.63763, 3.3164, 4.43431" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0816662, 0.332112, 0.506831, 0.795886, 1.27996, 2.08681, 3.43159", \
-            "0.0820202, 0.332407, 0.507097, 0.796113, 1.28014, 2.08695, 3.43169", \
-            "0.0821517, 0.332492, 0.507177, 0.796186, 1.28021, 2.087, 3.43173", \
-            "0.0858856, 0.332579, 0.507256, 0.79626, 1.28027, 2.08706, 3.43178", \
-            "0.110703, 0.332668, 0.507333, 0.796329, 1.28034, 2.08711, 3.43182", \
-            "0.143358, 0.356283, 0.512507, 0.796393, 1.2804, 2.08717, 3.43187", \
-            "0.180719, 0.452931, 0.588347, 0.828716, 1.28155, 2.08722, 3.43192" \
+            "0.0817509, 0.332214, 0.506938, 0.795997, 1.28008, 2.08693, 3.43171", \
+            "0.082105, 0.332506, 0.5072, 0.796218, 1.28025, 2.08706, 3.4318", \
+            "0.0822394, 0.332592, 0.50728, 0.796292, 1.28032, 2.08711, 3.43184", \
+            "0.0858737, 0.332679, 0.507359, 0.796365, 1.28038, 2.08717, 3.43189", \
+            "0.110618, 0.332768, 0.507436, 0.796435, 1.28045, 2.08722, 3.43193", \
+            "0.143275, 0.356276, 0.512565, 0.796499, 1.2805, 2.08728, 3.43198", \
+            "0.180665, 0.452865, 0.588302, 0.82874, 1.28164, 2.08733, 3.43203" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.142231, 0.344557, 0.488512, 0.727322, 1.12778, 1.79565, 2.90909", \
-            "0.171739, 0.384868, 0.530043, 0.769644, 1.17057, 1.83868, 2.9522", \
-            "0.213429, 0.42964, 0.575625, 0.815842, 1.2172, 1.88558, 2.99926", \
-            "0.304329, 0.523894, 0.671116, 0.912419, 1.31461, 1.98357, 3.09763", \
-            "0.482082, 0.715245, 0.864468, 1.10769, 1.5115, 2.18169, 3.29659", \
-            "0.794273, 1.09389, 1.24843, 1.4961, 1.90354, 2.5765, 3.69339", \
-            "1.34347, 1.7952, 1.99513, 2.2613, 2.68001, 3.36102, 4.4835" \
+            "0.142333, 0.3446, 0.488547, 0.727351, 1.1278, 1.79567, 2.90911", \
+            "0.171858, 0.384999, 0.530173, 0.769772, 1.1707, 1.83881, 2.95233", \
+            "0.213622, 0.42986, 0.57585, 0.816068, 1.21742, 1.88581, 2.99949", \
+            "0.304596, 0.524172, 0.671403, 0.912714, 1.31491, 1.98387, 3.09793", \
+            "0.482482, 0.715532, 0.864763, 1.10799, 1.51182, 2.18201, 3.29692", \
+            "0.794877, 1.09418, 1.24873, 1.49639, 1.90384, 2.57681, 3.69372", \
+            "1.34425, 1.79561, 1.99546, 2.26159, 2.6803, 3.36132, 4.48381" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0759886, 0.316837, 0.485404, 0.764403, 1.23172, 2.0107, 3.30904", \
-            "0.0766932, 0.317432, 0.485907, 0.764797, 1.23201, 2.01088, 3.30915", \
-            "0.0769646, 0.317624, 0.486081, 0.764949, 1.23213, 2.01098, 3.30922", \
-            "0.0780739, 0.31781, 0.48625, 0.7651, 1.23226, 2.01109, 3.3093", \
-            "0.0977952, 0.317984, 0.486407, 0.765242, 1.23239, 2.01119, 3.30939", \
-            "0.131162, 0.334329, 0.488522, 0.765368, 1.2325, 2.01129, 3.30947", \
-            "0.17237, 0.426994, 0.55352, 0.788124, 1.23261, 2.01139, 3.30955" \
+            "0.0760577, 0.316906, 0.485473, 0.764472, 1.23179, 2.01076, 3.3091", \
+            "0.0767624, 0.317502, 0.485976, 0.764865, 1.23208, 2.01095, 3.30922", \
+            "0.0770335, 0.317693, 0.48615, 0.765018, 1.2322, 2.01105, 3.30929", \
+            "0.0781166, 0.31788, 0.486319, 0.765169, 1.23233, 2.01115, 3.30937", \
+            "0.0977643, 0.318053, 0.486476, 0.76531, 1.23246, 2.01126, 3.30946", \
+            "0.131118, 0.334341, 0.488572, 0.765437, 1.23257, 2.01136, 3.30954", \
+            "0.172352, 0.426947, 0.553497, 0.788146, 1.23267, 2.01146, 3.30962" \
           );
         }
       }
@@ -166,26 +166,26 @@ library (flindra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017175, 0.0208253, 0.0235522, 0.0281012, 0.0357475, 0.0485095, 0.0697909", \
-            "0.0164461, 0.0208223, 0.023635, 0.0282433, 0.0359289, 0.04872, 0.070023", \
-            "0.0170207, 0.0216944, 0.024568, 0.0292223, 0.0369419, 0.0497556, 0.0710781", \
-            "0.0189164, 0.0242075, 0.0272025, 0.0319545, 0.0397454, 0.052611, 0.0739691", \
-            "0.0227811, 0.0296474, 0.0329254, 0.037906, 0.0458697, 0.0588563, 0.0802976", \
-            "0.0298907, 0.0397665, 0.0439199, 0.0495769, 0.0580363, 0.0713663, 0.0930366", \
-            "0.0424394, 0.0568301, 0.0631156, 0.0709801, 0.08116, 0.0956596, 0.118096" \
+            "0.0172154, 0.0208518, 0.0235772, 0.0281252, 0.0357702, 0.0485332, 0.0698136", \
+            "0.0164728, 0.0208465, 0.0236587, 0.0282665, 0.0359527, 0.0487427, 0.0700468", \
+            "0.0170461, 0.0217176, 0.0245909, 0.0292449, 0.0369645, 0.0497783, 0.0711008", \
+            "0.0189449, 0.0242298, 0.0272247, 0.0319765, 0.039768, 0.0526326, 0.0739918", \
+            "0.0228171, 0.0296699, 0.0329471, 0.0379265, 0.0458913, 0.0588779, 0.0803192", \
+            "0.0299367, 0.0397919, 0.0439425, 0.0495985, 0.0580568, 0.0713879, 0.0930593", \
+            "0.0424985, 0.0568622, 0.0631426, 0.0710038, 0.0811816, 0.0956812, 0.118116" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00487451, 0.00809842, 0.0107659, 0.0152571, 0.0228358, 0.0355089, 0.0566595", \
-            "0.00371688, 0.0080441, 0.0108247, 0.0153918, 0.023021, 0.035727, 0.0568994", \
-            "0.0041221, 0.00880508, 0.0116629, 0.0162867, 0.0239548, 0.036686, 0.0578748", \
-            "0.00578115, 0.0109107, 0.0138972, 0.0186283, 0.0263761, 0.0391618, 0.0603858", \
-            "0.00922525, 0.0154346, 0.01866, 0.0236034, 0.031522, 0.0444315, 0.0657394", \
-            "0.0152977, 0.0239479, 0.0278592, 0.0333542, 0.0417, 0.054922, 0.076446", \
-            "0.0254408, 0.03829, 0.0440235, 0.0513407, 0.061102, 0.0753079, 0.0974942" \
+            "0.00488025, 0.00809457, 0.0107609, 0.0152512, 0.0228296, 0.0355022, 0.0566526", \
+            "0.00372421, 0.00804996, 0.0108299, 0.0153965, 0.0230251, 0.0357309, 0.0569031", \
+            "0.0041375, 0.00882126, 0.0116788, 0.0163025, 0.0239703, 0.0367015, 0.0578901", \
+            "0.00580519, 0.0109338, 0.0139208, 0.0186521, 0.0264002, 0.039186, 0.0604101", \
+            "0.00925886, 0.0154595, 0.0186853, 0.0236292, 0.0315484, 0.0444584, 0.0657666", \
+            "0.015341, 0.0239752, 0.027885, 0.0333798, 0.0417261, 0.0549487, 0.0764732", \
+            "0.0254874, 0.0383228, 0.0440527, 0.0513675, 0.0611278, 0.0753339, 0.0975207" \
           );
         }
       }
@@ -193,9 +193,9 @@ library (flindra_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00550462;
-      rise_capacitance : 0.00561146;
-      fall_capacitance : 0.00539778;
+      capacitance : 0.00563869;
+      rise_capacitance : 0.00574666;
+      fall_capacitance : 0.00553071;
     }
   }
   cell (fl_tspc_div2_x1) {
@@ -337,18 +337,18 @@ library (flindra_slow_1p08V_125C) {
   }
   cell (fl_div23_x1) {
     /* fl_div23_x1: 2/3 prescaler of two TSPC flip-flops, state IQ1 (S1), IQ2 (S2), Q = !S2; at each rising CLK edge S1 <= !(S1 | (!S2 & MC)), S2 <= !S1. MC low divides by 2, high by 3; MC is sampled by the rising CLK edge on which Q falls. DYNAMIC: it needs CLK running within its frequency range. */
-    /* Frequency range at this corner (flindra.prescaler.run at 10 MHz, 3 MHz, 1 MHz, 300 kHz, 100 kHz, 30 kHz, 10 kHz, 3 kHz, 1 kHz in turn, down to the first that fails, lab 4's node shunt, 96 measured periods; flindra.prescaler.fmax, the lab-4 bench): divides by 2 at 100 kHz, not shown at 30 kHz, up to fmax 3.705 GHz; divides by 3 at 3 MHz, not shown at 1 MHz, up to fmax 3.428 GHz. */
+    /* Frequency range at this corner (flindra.prescaler.run at 10 MHz, 3 MHz, 1 MHz, 300 kHz, 100 kHz, 30 kHz, 10 kHz, 3 kHz, 1 kHz in turn, down to the first that fails, lab 4's node shunt, 96 measured periods; flindra.prescaler.fmax, the lab-4 bench): divides by 2 at 100 kHz, not shown at 30 kHz, up to fmax 3.677 GHz; divides by 3 at 3 MHz, not shown at 1 MHz, up to fmax 3.428 GHz. */
     /* CLK transition (charz_seq.transition_search, all table loads, 20 ns period): MC low divides up to 2.507 ns (the top of the search divides); MC high up to 2.507 ns (the top of the search divides). Templates TIMING_DELAY_7x7_fl_clk, POWER_7x7_fl_clk, mpw_CONSTRAINT_4x4_fl_clk, CONSTRAINT_4x4_fl_clk: the kit's indices scaled to end at 0.9 ns (spec views.liberty.seq), CLK and MC max_transition. */
     /* CLK->Q: delay CLK 50 % -> Q 50 %, transition Q 20-80 %, on copies of the extracted netlist with MC tied low (Q toggles each edge) and tied high (divides by 3); each entry the greater of the two; the mean of the repeated edges after 3 periods, CLK 20 ns period 50 % duty. */
-    /* internal_power (related CLK, on Q): from the MC-low runs: rise_power = VDD energy over the CLK period in which Q rises less C_load x VDD^2, fall_power = over a period in which Q falls (flindra/charz_seq.py). Dividing by 3, one period in three has no Q edge: its energy, 0.03022 pJ at CLK 0.0186 ns and Q load 0.001 pF, is in no entry here. */
-    /* min_pulse_width: charz_seq's search (the greatest of its three runs) in both moduli, the greater written. min_period 0.2917 ns = the greatest of 1/fmax by 2 (0.2699 ns), by 3 (0.2917 ns) and the high + low pulse at 0.0186 ns (0.186 ns). */
+    /* internal_power (related CLK, on Q): from the MC-low runs: rise_power = VDD energy over the CLK period in which Q rises less C_load x VDD^2, fall_power = over a period in which Q falls (flindra/charz_seq.py). Dividing by 3, one period in three has no Q edge: its energy, 0.03023 pJ at CLK 0.0186 ns and Q load 0.001 pF, is in no entry here. */
+    /* min_pulse_width: charz_seq's search (the greatest of its three runs) in both moduli, the greater written. min_period 0.2917 ns = the greatest of 1/fmax by 2 (0.272 ns), by 3 (0.2917 ns) and the high + low pulse at 0.0186 ns (0.186 ns). */
     /* MC setup_rising / hold_rising: index_1 MC transition, index_2 CLK transition; the least time from MC's 50 % crossing to the sampling CLK edge's (setup), or from the edge to MC's (hold), at which that edge takes the new (setup) or still the old (hold) MC level, read from Q's next periods against the model; bisection of 12 steps over +-1 ns, CLK 5 ns period, Q load 0.0062 pF (flindra/charz_div23.py). rise_constraint: MC rising. */
     /* MC capacitance: the charge MC's source delivers over its ramp / VDD (rise), takes back over its fall (fall), MC 0.0186 ns crossing 1 ns before the sampling edge, CLK low. CLK capacitance: flindra.kitref.clk_cap_run (edge) at 1 GHz with MC tied low and high, the greater of each. */
     /* leakage: static power with CLK stopped (flindra.kitref.leakage_cases, MC tied low: stopped after 2 clock counts one apart, MC tied high: after 3, so that each state of its cycle is held once; the state held or lost: CLK low MC 0 Q 0 held, MC 0 Q 1 lost, MC 1 Q 1 lost, MC 1 Q 0 held, MC 1 Q 0 held; CLK high MC 0 Q 1 held, MC 0 Q 0 lost, MC 1 Q 0 held, MC 1 Q 0 lost, MC 1 Q 1 lost), so no `when` names Q or MC: each value is the greatest of its cases, cell_leakage_power the greater of the two. */
     area : 65.3184;
     cell_leakage_power : 1.51758e+07;
     leakage_power () {
-      value : 5544.69;
+      value : 5544.7;
       when : "!CLK";
     }
     leakage_power () {
@@ -376,52 +376,52 @@ library (flindra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.118271, 0.247747, 0.326379, 0.455665, 0.671941, 1.03229, 1.63275", \
-            "0.130928, 0.260925, 0.339588, 0.468876, 0.685155, 1.04551, 1.64597", \
-            "0.142986, 0.273298, 0.351993, 0.481296, 0.697565, 1.05793, 1.6584", \
-            "0.16656, 0.297225, 0.375987, 0.505332, 0.721646, 1.08203, 1.6825", \
-            "0.209601, 0.341045, 0.419867, 0.549228, 0.765579, 1.12598, 1.72645", \
-            "0.27008, 0.408855, 0.487761, 0.617089, 0.833386, 1.19378, 1.79424", \
-            "0.339812, 0.495178, 0.574831, 0.704931, 0.921543, 1.28172, 1.88206" \
+            "0.11936, 0.248487, 0.327126, 0.456433, 0.67271, 1.03308, 1.63352", \
+            "0.132043, 0.261687, 0.340351, 0.46965, 0.68593, 1.04629, 1.64675", \
+            "0.144108, 0.274075, 0.352768, 0.482056, 0.698352, 1.05868, 1.65916", \
+            "0.167666, 0.297978, 0.376729, 0.506088, 0.72238, 1.08277, 1.68324", \
+            "0.210751, 0.341819, 0.420624, 0.54998, 0.76631, 1.1267, 1.72719", \
+            "0.271477, 0.409706, 0.488571, 0.617925, 0.834218, 1.19461, 1.79507", \
+            "0.341751, 0.496183, 0.575822, 0.705906, 0.922536, 1.28273, 1.88306" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_fl_clk) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0375264, 0.190982, 0.299676, 0.483108, 0.792433, 1.30815, 2.16781", \
-            "0.0378623, 0.191183, 0.299851, 0.483286, 0.792687, 1.30834, 2.16793", \
-            "0.0381748, 0.191465, 0.299923, 0.483344, 0.792624, 1.30826, 2.168", \
-            "0.0384611, 0.191555, 0.30013, 0.483439, 0.79277, 1.30844, 2.168", \
-            "0.0409794, 0.191702, 0.300166, 0.483581, 0.792945, 1.30855, 2.16809", \
-            "0.0511068, 0.194583, 0.301477, 0.483684, 0.79288, 1.3085, 2.16802", \
-            "0.0708288, 0.201913, 0.305918, 0.486592, 0.794421, 1.30879, 2.16787" \
+            "0.038327, 0.191803, 0.300588, 0.483965, 0.793344, 1.30902, 2.16853", \
+            "0.038697, 0.191988, 0.300664, 0.484056, 0.793411, 1.30902, 2.1687", \
+            "0.0389905, 0.192208, 0.300637, 0.484184, 0.793502, 1.3091, 2.16877", \
+            "0.0393518, 0.192418, 0.300923, 0.484137, 0.793415, 1.3091, 2.1688", \
+            "0.0417724, 0.192465, 0.300895, 0.48428, 0.793593, 1.30924, 2.16886", \
+            "0.0518181, 0.195404, 0.302232, 0.484281, 0.79338, 1.30914, 2.1688", \
+            "0.0716527, 0.202673, 0.306596, 0.487334, 0.795161, 1.30955, 2.16856" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_fl_clk) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.176819, 0.410654, 0.567342, 0.826056, 1.25866, 1.97919, 3.17973", \
-            "0.187912, 0.421591, 0.578234, 0.836939, 1.26953, 1.99008, 3.19061", \
-            "0.199056, 0.432628, 0.589244, 0.847918, 1.28052, 2.00108, 3.20161", \
-            "0.220927, 0.454381, 0.610974, 0.869637, 1.30222, 2.02277, 3.22332", \
-            "0.25667, 0.489956, 0.646659, 0.905281, 1.33787, 2.05842, 3.25897", \
-            "0.30452, 0.538177, 0.694841, 0.953496, 1.38608, 2.10665, 3.30722", \
-            "0.365287, 0.598955, 0.755699, 1.01464, 1.44733, 2.16794, 3.36855" \
+            "0.178295, 0.411878, 0.568542, 0.827244, 1.25983, 1.98036, 3.18087", \
+            "0.189383, 0.422802, 0.579433, 0.838125, 1.27071, 1.99125, 3.19176", \
+            "0.200526, 0.433765, 0.590426, 0.849105, 1.2817, 2.00224, 3.20275", \
+            "0.222381, 0.455562, 0.612167, 0.870822, 1.3034, 2.02393, 3.22445", \
+            "0.258143, 0.491219, 0.647853, 0.90647, 1.33905, 2.05959, 3.26011", \
+            "0.306014, 0.539369, 0.696066, 0.954704, 1.38728, 2.10783, 3.30838", \
+            "0.366769, 0.600191, 0.756896, 1.01584, 1.44851, 2.16911, 3.36969" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_fl_clk) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0503234, 0.34982, 0.562725, 0.915338, 1.50573, 2.48954, 4.1293", \
-            "0.0503588, 0.34993, 0.562786, 0.915265, 1.50571, 2.48949, 4.12929", \
-            "0.0503349, 0.349911, 0.562789, 0.915253, 1.5057, 2.48947, 4.12927", \
-            "0.0504423, 0.349912, 0.562733, 0.915306, 1.50571, 2.48953, 4.1293", \
-            "0.0505777, 0.349828, 0.562767, 0.915314, 1.50572, 2.4895, 4.12931", \
-            "0.0508614, 0.350265, 0.56297, 0.915393, 1.50577, 2.48954, 4.1293", \
-            "0.0518353, 0.349922, 0.563137, 0.915743, 1.5063, 2.48989, 4.12963" \
+            "0.0517902, 0.351274, 0.564217, 0.916732, 1.50712, 2.49085, 4.13057", \
+            "0.0518232, 0.351282, 0.564223, 0.916716, 1.50712, 2.49085, 4.13058", \
+            "0.0517815, 0.351363, 0.564184, 0.916617, 1.50705, 2.49083, 4.13054", \
+            "0.0518743, 0.351359, 0.564233, 0.916687, 1.50712, 2.49085, 4.13059", \
+            "0.0520124, 0.351264, 0.564212, 0.916745, 1.50713, 2.49087, 4.13059", \
+            "0.052264, 0.351678, 0.564396, 0.916819, 1.50717, 2.49092, 4.13061", \
+            "0.0532763, 0.351459, 0.564599, 0.917138, 1.50755, 2.49124, 4.13088" \
           );
         }
       }
@@ -431,26 +431,26 @@ library (flindra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0301112, 0.0302895, 0.030298, 0.030284, 0.030294, 0.0303107, 0.0303134", \
-            "0.0299953, 0.0301762, 0.0301858, 0.0301727, 0.0301817, 0.030199, 0.0302022", \
-            "0.0298522, 0.0300345, 0.0300451, 0.0300316, 0.0300445, 0.0300613, 0.0300645", \
-            "0.0295563, 0.0297422, 0.0297584, 0.0297497, 0.029761, 0.0297799, 0.0297832", \
-            "0.0291185, 0.0293015, 0.0293241, 0.0293204, 0.0293355, 0.0293566, 0.0293609", \
-            "0.0286759, 0.0288356, 0.0288643, 0.0288669, 0.0288878, 0.0289116, 0.0289181", \
-            "0.0283867, 0.0284934, 0.0285244, 0.0285322, 0.0285595, 0.0285876, 0.0285973" \
+            "0.030233, 0.0304066, 0.0304151, 0.030401, 0.0304112, 0.0304279, 0.0304306", \
+            "0.0301206, 0.0302972, 0.0303062, 0.030292, 0.0303032, 0.0303199, 0.0303226", \
+            "0.0299748, 0.030153, 0.0301638, 0.0301506, 0.0301628, 0.0301795, 0.0301822", \
+            "0.0296767, 0.0298592, 0.0298742, 0.0298636, 0.0298787, 0.029896, 0.0298998", \
+            "0.0292378, 0.0294183, 0.0294409, 0.0294376, 0.0294521, 0.0294727, 0.0294775", \
+            "0.0287976, 0.0289555, 0.0289831, 0.0289841, 0.0290077, 0.0290304, 0.0290369", \
+            "0.0285048, 0.0286115, 0.028643, 0.028652, 0.0286762, 0.0287053, 0.028715" \
           );
         }
         fall_power (POWER_7x7_fl_clk) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0351252, 0.0354254, 0.0354663, 0.0354973, 0.0355195, 0.0355342, 0.03554", \
-            "0.0346195, 0.0349086, 0.0349479, 0.0349784, 0.0350005, 0.0350155, 0.0350215", \
-            "0.0342257, 0.0345078, 0.0345455, 0.0345752, 0.0345973, 0.0346123, 0.0346186", \
-            "0.0337215, 0.0339973, 0.0340325, 0.0340607, 0.0340823, 0.0340975, 0.0341041", \
-            "0.0333099, 0.0335809, 0.0336136, 0.0336396, 0.0336602, 0.0336754, 0.0336826", \
-            "0.0325646, 0.0328317, 0.0328649, 0.0328901, 0.0329101, 0.0329258, 0.0329339", \
-            "0.0322264, 0.03249, 0.0325281, 0.0325562, 0.0325775, 0.0325942, 0.0326038" \
+            "0.0351691, 0.0354641, 0.0355049, 0.0355361, 0.0355583, 0.035573, 0.0355788", \
+            "0.0346623, 0.0349465, 0.0349857, 0.0350161, 0.0350383, 0.0350533, 0.0350593", \
+            "0.0342747, 0.0345518, 0.0345894, 0.0346191, 0.0346412, 0.0346563, 0.0346626", \
+            "0.033764, 0.0340349, 0.0340701, 0.0340982, 0.03412, 0.0341352, 0.0341418", \
+            "0.0333527, 0.0336188, 0.0336514, 0.0336774, 0.0336981, 0.0337134, 0.0337204", \
+            "0.032611, 0.0328737, 0.0329068, 0.032932, 0.0329521, 0.0329678, 0.0329759", \
+            "0.0322727, 0.0325325, 0.0325704, 0.0325985, 0.0326198, 0.0326365, 0.0326461" \
           );
         }
       }
@@ -458,9 +458,9 @@ library (flindra_slow_1p08V_125C) {
     pin (MC) {
       direction : "input";
       max_transition : 0.9;
-      capacitance : 0.00246176;
-      rise_capacitance : 0.00252924;
-      fall_capacitance : 0.00239429;
+      capacitance : 0.00246252;
+      rise_capacitance : 0.00252926;
+      fall_capacitance : 0.00239577;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -468,9 +468,9 @@ library (flindra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.19488, 0.4593, 0.9");
           index_2 ("0.0186, 0.19488, 0.4593, 0.9");
           values ( \
-            "0.137207, 0.0639648, 0.0166016, -0.00927734", \
+            "0.137207, 0.0634766, 0.0166016, -0.00927734", \
             "0.192871, 0.128418, 0.0786133, 0.0493164", \
-            "0.294434, 0.231445, 0.178711, 0.141113", \
+            "0.294434, 0.231445, 0.178711, 0.141602", \
             "0.439453, 0.367188, 0.313477, 0.26123" \
           );
         }
@@ -492,10 +492,10 @@ library (flindra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.19488, 0.4593, 0.9");
           index_2 ("0.0186, 0.19488, 0.4593, 0.9");
           values ( \
-            "-0.13623, -0.0625, -0.015625, 0.0112305", \
-            "-0.192383, -0.127441, -0.0771484, -0.0478516", \
+            "-0.13623, -0.0625, -0.0151367, 0.0112305", \
+            "-0.192383, -0.127441, -0.0771484, -0.0473633", \
             "-0.293457, -0.230469, -0.177246, -0.139648", \
-            "-0.438477, -0.366211, -0.311523, -0.259766" \
+            "-0.438477, -0.366211, -0.312012, -0.259277" \
           );
         }
         fall_constraint (CONSTRAINT_4x4_fl_clk) {
@@ -514,9 +514,9 @@ library (flindra_slow_1p08V_125C) {
       direction : "input";
       clock : true;
       max_transition : 0.9;
-      capacitance : 0.0132787;
-      rise_capacitance : 0.0132774;
-      fall_capacitance : 0.01328;
+      capacitance : 0.0132789;
+      rise_capacitance : 0.0132776;
+      fall_capacitance : 0.0132802;
       min_period : 0.291723;
       timing () {
         related_pin : "CLK";

@@ -111,52 +111,52 @@ library (flindra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.084813, 0.217174, 0.30898, 0.460876, 0.715292, 1.1394, 1.84631", \
-            "0.119259, 0.256321, 0.348999, 0.501535, 0.756393, 1.18079, 1.8879", \
-            "0.16183, 0.301017, 0.394297, 0.54735, 0.802604, 1.22728, 1.93457", \
-            "0.245288, 0.393089, 0.48742, 0.641426, 0.897464, 1.32272, 2.03041", \
-            "0.393337, 0.576404, 0.67352, 0.829753, 1.08756, 1.51414, 2.22276", \
-            "0.656964, 0.918326, 1.03655, 1.20079, 1.46407, 1.89446, 2.6057", \
-            "1.1171, 1.50755, 1.68123, 1.9065, 2.20093, 2.64524, 3.36549" \
+            "0.0851149, 0.217431, 0.309233, 0.461126, 0.715541, 1.13965, 1.84656", \
+            "0.119487, 0.256548, 0.349227, 0.501764, 0.756622, 1.18102, 1.88813", \
+            "0.162056, 0.301234, 0.394516, 0.547571, 0.802827, 1.2275, 1.9348", \
+            "0.245578, 0.393296, 0.487628, 0.641638, 0.897679, 1.32294, 2.03063", \
+            "0.393737, 0.576611, 0.673722, 0.829956, 1.08776, 1.51435, 2.22298", \
+            "0.657516, 0.91859, 1.03677, 1.20099, 1.46427, 1.89467, 2.60591", \
+            "1.11785, 1.50792, 1.68153, 1.90674, 2.20113, 2.64544, 3.36569" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0511984, 0.212921, 0.325746, 0.512412, 0.825025, 1.34609, 2.21454", \
-            "0.0514793, 0.213112, 0.325915, 0.512552, 0.825134, 1.34616, 2.21459", \
-            "0.0527053, 0.213169, 0.325966, 0.512599, 0.825175, 1.3462, 2.21462", \
-            "0.0650926, 0.213227, 0.326018, 0.512646, 0.825217, 1.34623, 2.21465", \
-            "0.0824071, 0.220593, 0.326411, 0.512688, 0.825256, 1.34627, 2.21468", \
-            "0.101915, 0.266342, 0.35588, 0.520584, 0.825291, 1.3463, 2.21471", \
-            "0.125899, 0.341742, 0.450356, 0.60086, 0.861581, 1.34797, 2.21474" \
+            "0.0512335, 0.212967, 0.325796, 0.512465, 0.82508, 1.34614, 2.2146", \
+            "0.0515175, 0.213156, 0.325961, 0.512601, 0.825185, 1.34622, 2.21465", \
+            "0.0527017, 0.213214, 0.326013, 0.512648, 0.825226, 1.34625, 2.21467", \
+            "0.0650265, 0.213271, 0.326064, 0.512694, 0.825267, 1.34628, 2.2147", \
+            "0.0823645, 0.220598, 0.326448, 0.512737, 0.825306, 1.34632, 2.21473", \
+            "0.101884, 0.266311, 0.35587, 0.520606, 0.825341, 1.34635, 2.21476", \
+            "0.125893, 0.341716, 0.450329, 0.600837, 0.86159, 1.34802, 2.21479" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0876129, 0.210338, 0.296809, 0.440187, 0.680581, 1.08149, 1.74988", \
-            "0.122407, 0.252289, 0.339834, 0.483954, 0.724827, 1.12603, 1.79456", \
-            "0.166554, 0.298423, 0.386674, 0.531386, 0.772699, 1.1742, 1.84292", \
-            "0.254819, 0.392484, 0.481856, 0.627621, 0.869801, 1.27193, 1.94109", \
-            "0.411301, 0.579778, 0.671756, 0.819763, 1.0638, 1.46734, 2.13749", \
-            "0.686038, 0.932912, 1.04354, 1.19866, 1.44804, 1.85544, 2.52828", \
-            "1.16709, 1.54526, 1.7108, 1.92393, 2.20131, 2.62198, 3.30374" \
+            "0.0876252, 0.210338, 0.296806, 0.440183, 0.680575, 1.08149, 1.74987", \
+            "0.122491, 0.252388, 0.339934, 0.484055, 0.724929, 1.12613, 1.79467", \
+            "0.166677, 0.298554, 0.386809, 0.531525, 0.77284, 1.17434, 1.84307", \
+            "0.255002, 0.392621, 0.481998, 0.627769, 0.869953, 1.27209, 1.94124", \
+            "0.411575, 0.579918, 0.671895, 0.819905, 1.06394, 1.46749, 2.13765", \
+            "0.686377, 0.933092, 1.04368, 1.1988, 1.44819, 1.85558, 2.52843", \
+            "1.16749, 1.5455, 1.711, 1.92409, 2.20145, 2.62213, 3.30389" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0443618, 0.189913, 0.291821, 0.4605, 0.743035, 1.21398, 1.99893", \
-            "0.0448824, 0.190287, 0.292131, 0.460736, 0.743198, 1.21409, 1.99899", \
-            "0.0451209, 0.190409, 0.29224, 0.460829, 0.743274, 1.21414, 1.99903", \
-            "0.0541102, 0.190527, 0.292345, 0.460922, 0.743353, 1.21421, 1.99907", \
-            "0.0715595, 0.195781, 0.292457, 0.461007, 0.743429, 1.21427, 1.99913", \
-            "0.0927075, 0.238859, 0.318255, 0.467062, 0.743494, 1.21433, 1.99918", \
-            "0.118998, 0.316178, 0.412444, 0.543597, 0.775605, 1.21535, 1.99922" \
+            "0.0443863, 0.189937, 0.291846, 0.460525, 0.743059, 1.21401, 1.99895", \
+            "0.0449074, 0.190312, 0.292156, 0.46076, 0.743222, 1.21411, 1.99901", \
+            "0.0451375, 0.190434, 0.292264, 0.460853, 0.743298, 1.21417, 1.99905", \
+            "0.0540846, 0.190552, 0.29237, 0.460947, 0.743377, 1.21423, 1.9991", \
+            "0.0715325, 0.195785, 0.292478, 0.461031, 0.743453, 1.2143, 1.99915", \
+            "0.0926932, 0.238833, 0.318246, 0.467072, 0.743519, 1.21436, 1.9992", \
+            "0.119002, 0.316153, 0.412419, 0.543576, 0.775605, 1.21537, 1.99925" \
           );
         }
       }
@@ -166,26 +166,26 @@ library (flindra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0207361, 0.0256727, 0.0291617, 0.0349581, 0.0446876, 0.0609173, 0.0879792", \
-            "0.0206497, 0.0266489, 0.0303048, 0.0362205, 0.0460315, 0.0623165, 0.0894168", \
-            "0.0226068, 0.0292134, 0.0330007, 0.0390225, 0.0489103, 0.0652493, 0.0923855", \
-            "0.0268751, 0.0349401, 0.0389939, 0.0452384, 0.0552979, 0.071758, 0.0989747", \
-            "0.0350235, 0.0460478, 0.0508477, 0.057674, 0.0681726, 0.0849436, 0.112373", \
-            "0.049545, 0.0653675, 0.0723187, 0.0810942, 0.0930221, 0.110771, 0.138851", \
-            "0.0733487, 0.0977633, 0.108341, 0.121757, 0.138486, 0.159805, 0.190215" \
+            "0.0207724, 0.0256981, 0.0291857, 0.0349821, 0.0447092, 0.0609389, 0.0880008", \
+            "0.0206732, 0.0266711, 0.0303267, 0.0362433, 0.0460519, 0.0623369, 0.0894384", \
+            "0.0226323, 0.0292345, 0.0330217, 0.0390441, 0.0489319, 0.0652697, 0.0924059", \
+            "0.0269068, 0.0349605, 0.039014, 0.0452588, 0.0553183, 0.0717784, 0.0989963", \
+            "0.0350646, 0.04607, 0.0508679, 0.0576944, 0.0681918, 0.084964, 0.112393", \
+            "0.0495973, 0.0653949, 0.0723415, 0.0811146, 0.0930413, 0.11079, 0.13887", \
+            "0.0734128, 0.0977981, 0.108371, 0.121782, 0.138507, 0.159824, 0.190234" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00539439, 0.00965277, 0.0129794, 0.0185672, 0.0279891, 0.0437398, 0.0700245", \
-            "0.00475246, 0.0105882, 0.0141209, 0.0198493, 0.0293639, 0.0451743, 0.0714974", \
-            "0.00652152, 0.0128924, 0.0165736, 0.0224202, 0.0320195, 0.0478862, 0.0742452", \
-            "0.0104063, 0.0179065, 0.0218559, 0.0279366, 0.0377189, 0.0537142, 0.0801585", \
-            "0.0174574, 0.0275856, 0.0322228, 0.0388666, 0.0490888, 0.0654034, 0.0920655", \
-            "0.0293728, 0.0442615, 0.0508839, 0.0593538, 0.0709492, 0.0882219, 0.11553", \
-            "0.0486786, 0.0717095, 0.081738, 0.0945325, 0.110639, 0.131337, 0.16091" \
+            "0.00539193, 0.00964431, 0.0129699, 0.018557, 0.0279784, 0.0437288, 0.0700134", \
+            "0.00476615, 0.010603, 0.0141355, 0.0198635, 0.029378, 0.0451881, 0.0715111", \
+            "0.00654465, 0.0129152, 0.0165969, 0.0224436, 0.0320432, 0.0479098, 0.0742689", \
+            "0.0104402, 0.017932, 0.0218818, 0.0279631, 0.0377459, 0.0537418, 0.0801863", \
+            "0.0175016, 0.0276129, 0.0322491, 0.038893, 0.0491158, 0.0654312, 0.0920937", \
+            "0.0294193, 0.0442939, 0.050913, 0.0593808, 0.0709759, 0.0882489, 0.115557", \
+            "0.0487251, 0.0717464, 0.0817717, 0.0945627, 0.110667, 0.131365, 0.160937" \
           );
         }
       }
@@ -193,9 +193,9 @@ library (flindra_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00584196;
-      rise_capacitance : 0.00594523;
-      fall_capacitance : 0.00573869;
+      capacitance : 0.00597234;
+      rise_capacitance : 0.00607873;
+      fall_capacitance : 0.00586595;
     }
   }
   cell (fl_tspc_div2_x1) {
@@ -337,22 +337,22 @@ library (flindra_typ_1p20V_25C) {
   }
   cell (fl_div23_x1) {
     /* fl_div23_x1: 2/3 prescaler of two TSPC flip-flops, state IQ1 (S1), IQ2 (S2), Q = !S2; at each rising CLK edge S1 <= !(S1 | (!S2 & MC)), S2 <= !S1. MC low divides by 2, high by 3; MC is sampled by the rising CLK edge on which Q falls. DYNAMIC: it needs CLK running within its frequency range. */
-    /* Frequency range at this corner (flindra.prescaler.run at 10 MHz, 3 MHz, 1 MHz, 300 kHz, 100 kHz, 30 kHz, 10 kHz, 3 kHz, 1 kHz in turn, down to the first that fails, lab 4's node shunt, 96 measured periods; flindra.prescaler.fmax, the lab-4 bench): divides by 2 at 100 kHz, not shown at 30 kHz, up to fmax 6.308 GHz; divides by 3 at 1 MHz, not shown at 300 kHz, up to fmax 5.449 GHz. */
+    /* Frequency range at this corner (flindra.prescaler.run at 10 MHz, 3 MHz, 1 MHz, 300 kHz, 100 kHz, 30 kHz, 10 kHz, 3 kHz, 1 kHz in turn, down to the first that fails, lab 4's node shunt, 96 measured periods; flindra.prescaler.fmax, the lab-4 bench): divides by 2 at 100 kHz, not shown at 30 kHz, up to fmax 6.251 GHz; divides by 3 at 1 MHz, not shown at 300 kHz, up to fmax 5.441 GHz. */
     /* CLK transition (charz_seq.transition_search, all table loads, 20 ns period): MC low divides up to 1.402 ns, not at 1.453 ns; MC high up to 1.503 ns, not at 1.553 ns. Templates TIMING_DELAY_7x7_fl_clk, POWER_7x7_fl_clk, mpw_CONSTRAINT_4x4_fl_clk, CONSTRAINT_4x4_fl_clk: the kit's indices scaled to end at 0.9 ns (spec views.liberty.seq), CLK and MC max_transition. */
     /* CLK->Q: delay CLK 50 % -> Q 50 %, transition Q 20-80 %, on copies of the extracted netlist with MC tied low (Q toggles each edge) and tied high (divides by 3); each entry the greater of the two; the mean of the repeated edges after 3 periods, CLK 20 ns period 50 % duty. */
     /* internal_power (related CLK, on Q): from the MC-low runs: rise_power = VDD energy over the CLK period in which Q rises less C_load x VDD^2, fall_power = over a period in which Q falls (flindra/charz_seq.py). Dividing by 3, one period in three has no Q edge: its energy, 0.03682 pJ at CLK 0.0186 ns and Q load 0.001 pF, is in no entry here. */
-    /* min_pulse_width: charz_seq's search (the greatest of its three runs) in both moduli, the greater written. min_period 0.1835 ns = the greatest of 1/fmax by 2 (0.1585 ns), by 3 (0.1835 ns) and the high + low pulse at 0.0186 ns (0.1245 ns). */
+    /* min_pulse_width: charz_seq's search (the greatest of its three runs) in both moduli, the greater written. min_period 0.1838 ns = the greatest of 1/fmax by 2 (0.16 ns), by 3 (0.1838 ns) and the high + low pulse at 0.0186 ns (0.1245 ns). */
     /* MC setup_rising / hold_rising: index_1 MC transition, index_2 CLK transition; the least time from MC's 50 % crossing to the sampling CLK edge's (setup), or from the edge to MC's (hold), at which that edge takes the new (setup) or still the old (hold) MC level, read from Q's next periods against the model; bisection of 12 steps over +-1 ns, CLK 5 ns period, Q load 0.0062 pF (flindra/charz_div23.py). rise_constraint: MC rising. */
     /* MC capacitance: the charge MC's source delivers over its ramp / VDD (rise), takes back over its fall (fall), MC 0.0186 ns crossing 1 ns before the sampling edge, CLK low. CLK capacitance: flindra.kitref.clk_cap_run (edge) at 1 GHz with MC tied low and high, the greater of each. */
     /* leakage: static power with CLK stopped (flindra.kitref.leakage_cases, MC tied low: stopped after 2 clock counts one apart, MC tied high: after 3, so that each state of its cycle is held once; the state held or lost: CLK low MC 0 Q 0 held, MC 0 Q 1 lost, MC 1 Q 1 lost, MC 1 Q 0 held, MC 1 Q 0 held; CLK high MC 0 Q 1 held, MC 0 Q 0 lost, MC 1 Q 0 lost, MC 1 Q 0 lost, MC 1 Q 1 lost), so no `when` names Q or MC: each value is the greatest of its cases, cell_leakage_power the greater of the two. */
     area : 65.3184;
-    cell_leakage_power : 4.10448e+07;
+    cell_leakage_power : 4.10442e+07;
     leakage_power () {
-      value : 54201;
+      value : 54200.9;
       when : "!CLK";
     }
     leakage_power () {
-      value : 4.10448e+07;
+      value : 4.10442e+07;
       when : "CLK";
     }
     ff (IQ1, IQN1) {
@@ -376,52 +376,52 @@ library (flindra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0744038, 0.157288, 0.207615, 0.290325, 0.428701, 0.659221, 1.04336", \
-            "0.08631, 0.169532, 0.219897, 0.302618, 0.440986, 0.671503, 1.05565", \
-            "0.0976863, 0.18106, 0.23145, 0.314188, 0.452565, 0.683086, 1.06724", \
-            "0.118732, 0.202397, 0.252797, 0.335582, 0.473949, 0.704485, 1.08864", \
-            "0.148995, 0.23604, 0.286476, 0.369226, 0.507619, 0.738154, 1.12231", \
-            "0.184112, 0.278811, 0.329729, 0.413007, 0.55134, 0.781805, 1.16592", \
-            "0.209781, 0.322917, 0.374076, 0.45697, 0.595704, 0.82673, 1.21065" \
+            "0.0750168, 0.157709, 0.20804, 0.290749, 0.429104, 0.659608, 1.04375", \
+            "0.0869297, 0.169944, 0.220304, 0.303026, 0.441399, 0.671914, 1.05606", \
+            "0.098306, 0.181471, 0.231853, 0.314597, 0.452969, 0.683498, 1.06763", \
+            "0.119395, 0.202831, 0.253234, 0.336027, 0.474391, 0.70494, 1.08906", \
+            "0.149741, 0.236502, 0.286926, 0.369663, 0.508072, 0.738615, 1.12277", \
+            "0.185101, 0.279346, 0.330249, 0.41352, 0.551859, 0.782335, 1.16645", \
+            "0.211145, 0.32354, 0.374686, 0.457583, 0.596321, 0.82733, 1.21125" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_fl_clk) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0232497, 0.122959, 0.193425, 0.31256, 0.51309, 0.847607, 1.4046", \
-            "0.0235409, 0.123047, 0.193603, 0.312594, 0.513009, 0.847639, 1.40466", \
-            "0.0237011, 0.123109, 0.193649, 0.312614, 0.513069, 0.847646, 1.40468", \
-            "0.0247823, 0.123295, 0.193715, 0.312616, 0.513125, 0.847661, 1.40468", \
-            "0.0297203, 0.124183, 0.194006, 0.312657, 0.513018, 0.847669, 1.40469", \
-            "0.0394135, 0.127922, 0.196353, 0.31406, 0.513685, 0.847622, 1.40463", \
-            "0.056336, 0.136649, 0.200212, 0.315811, 0.515375, 0.849016, 1.40521" \
+            "0.0236984, 0.123274, 0.193959, 0.312961, 0.513555, 0.848005, 1.40503", \
+            "0.0239884, 0.123448, 0.194021, 0.313045, 0.513432, 0.848074, 1.4051", \
+            "0.0241761, 0.123539, 0.194101, 0.313035, 0.513527, 0.848089, 1.40512", \
+            "0.0252536, 0.123747, 0.194156, 0.313066, 0.513632, 0.848118, 1.40513", \
+            "0.0301346, 0.124721, 0.194361, 0.313119, 0.513603, 0.848107, 1.40513", \
+            "0.0398736, 0.128373, 0.196751, 0.314497, 0.514222, 0.848048, 1.40505", \
+            "0.0568888, 0.137072, 0.200663, 0.316251, 0.515757, 0.849397, 1.40564" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_fl_clk) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.110694, 0.248774, 0.340569, 0.492046, 0.745316, 1.16716, 1.87002", \
-            "0.121385, 0.259313, 0.351073, 0.502545, 0.755818, 1.17767, 1.88053", \
-            "0.131724, 0.269594, 0.36134, 0.512798, 0.766067, 1.18792, 1.89079", \
-            "0.149019, 0.286835, 0.378572, 0.530012, 0.78327, 1.20512, 1.908", \
-            "0.172577, 0.310481, 0.40228, 0.553718, 0.806973, 1.22882, 1.93172", \
-            "0.202941, 0.34086, 0.432703, 0.58423, 0.837522, 1.2594, 1.96231", \
-            "0.236829, 0.375193, 0.467009, 0.618505, 0.871924, 1.29389, 1.99684" \
+            "0.111498, 0.249416, 0.341185, 0.492669, 0.745933, 1.16777, 1.87061", \
+            "0.122188, 0.259894, 0.351703, 0.50317, 0.756434, 1.17827, 1.88111", \
+            "0.13253, 0.270169, 0.36197, 0.513425, 0.766675, 1.18851, 1.89136", \
+            "0.14983, 0.287471, 0.379209, 0.530637, 0.783884, 1.20573, 1.90859", \
+            "0.173383, 0.311153, 0.402904, 0.554341, 0.807591, 1.22944, 1.93231", \
+            "0.203745, 0.341495, 0.433329, 0.584853, 0.838144, 1.26002, 1.96289", \
+            "0.237656, 0.375833, 0.467648, 0.61914, 0.87255, 1.29451, 1.99743" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_fl_clk) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0295118, 0.205038, 0.330338, 0.537826, 0.885383, 1.46463, 2.43006", \
-            "0.0295649, 0.205063, 0.330313, 0.537854, 0.885396, 1.46464, 2.43001", \
-            "0.0295737, 0.205069, 0.330348, 0.537831, 0.885349, 1.4647, 2.43006", \
-            "0.0296597, 0.205128, 0.330288, 0.537856, 0.885431, 1.46457, 2.43009", \
-            "0.0297828, 0.205247, 0.330389, 0.537865, 0.885452, 1.46461, 2.43007", \
-            "0.0302545, 0.205274, 0.330525, 0.538032, 0.885587, 1.46485, 2.43024", \
-            "0.0315705, 0.205224, 0.330402, 0.537981, 0.885631, 1.46506, 2.43041" \
+            "0.0303194, 0.205784, 0.331103, 0.538566, 0.886076, 1.46537, 2.4307", \
+            "0.0303027, 0.20585, 0.331074, 0.538572, 0.886107, 1.46531, 2.43068", \
+            "0.0303481, 0.205825, 0.331103, 0.538585, 0.886095, 1.46535, 2.43069", \
+            "0.0304147, 0.205878, 0.331027, 0.538598, 0.886144, 1.46524, 2.43067", \
+            "0.0305393, 0.206022, 0.331108, 0.53862, 0.886171, 1.46535, 2.43069", \
+            "0.0309597, 0.205991, 0.331283, 0.538785, 0.886373, 1.46543, 2.43086", \
+            "0.0322765, 0.205962, 0.331157, 0.538706, 0.886383, 1.46572, 2.43114" \
           );
         }
       }
@@ -431,26 +431,26 @@ library (flindra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0376421, 0.0378959, 0.0379144, 0.0379176, 0.0378846, 0.0379014, 0.0379284", \
-            "0.037306, 0.0375608, 0.0375829, 0.0375882, 0.037557, 0.0375738, 0.0376014", \
-            "0.0369694, 0.0372251, 0.0372521, 0.0372612, 0.0372336, 0.0372498, 0.037278", \
-            "0.0364343, 0.0366837, 0.0367184, 0.0367332, 0.0367086, 0.036729, 0.036759", \
-            "0.0358896, 0.0361043, 0.0361465, 0.0361692, 0.0361506, 0.036174, 0.0362058", \
-            "0.0354608, 0.0356004, 0.0356459, 0.0356754, 0.035664, 0.0356928, 0.0357282", \
-            "0.036455, 0.0364382, 0.0364753, 0.0365058, 0.0365004, 0.0365328, 0.0365718" \
+            "0.0377758, 0.0380244, 0.0380428, 0.038046, 0.0380124, 0.0380298, 0.0380568", \
+            "0.0374389, 0.0376891, 0.037711, 0.0377172, 0.0376866, 0.0377016, 0.0377292", \
+            "0.0371053, 0.0373565, 0.0373832, 0.037392, 0.0373644, 0.0373806, 0.0374088", \
+            "0.036568, 0.0368139, 0.0368483, 0.0368628, 0.0368388, 0.0368586, 0.0368886", \
+            "0.036023, 0.036236, 0.0362779, 0.0363006, 0.036282, 0.0363048, 0.0363372", \
+            "0.035608, 0.0357477, 0.0357931, 0.035823, 0.0358128, 0.0358392, 0.0358746", \
+            "0.0365811, 0.0365681, 0.0366052, 0.0366366, 0.0366324, 0.0366612, 0.0367014" \
           );
         }
         fall_power (POWER_7x7_fl_clk) {
           index_1 ("0.0186, 0.046223, 0.073634, 0.12867, 0.23895, 0.4593, 0.9");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0425476, 0.0429565, 0.0430124, 0.0430548, 0.0430849, 0.043105, 0.0431179", \
-            "0.0416814, 0.0420714, 0.0421237, 0.0421645, 0.0421942, 0.0422145, 0.0422276", \
-            "0.041142, 0.0415242, 0.0415738, 0.041613, 0.0416423, 0.0416627, 0.0416761", \
-            "0.040623, 0.0409985, 0.0410446, 0.0410812, 0.0411094, 0.0411298, 0.0411437", \
-            "0.0399058, 0.0402723, 0.0403169, 0.0403516, 0.040379, 0.0403999, 0.0404149", \
-            "0.0392664, 0.0396275, 0.0396761, 0.0397126, 0.0397408, 0.039763, 0.0397801", \
-            "0.0401906, 0.0405385, 0.0405955, 0.0406382, 0.04067, 0.0406945, 0.040714" \
+            "0.0425908, 0.0429939, 0.0430497, 0.0430921, 0.0431222, 0.0431423, 0.0431552", \
+            "0.0417275, 0.0421117, 0.042164, 0.0422047, 0.0422345, 0.0422548, 0.042268", \
+            "0.0411907, 0.0415669, 0.0416164, 0.0416557, 0.0416849, 0.0417053, 0.0417188", \
+            "0.0406712, 0.0410413, 0.0410873, 0.0411238, 0.0411521, 0.0411725, 0.0411865", \
+            "0.0399514, 0.0403128, 0.0403573, 0.040392, 0.0404195, 0.0404404, 0.0404555", \
+            "0.0393115, 0.0396675, 0.0397159, 0.0397522, 0.0397804, 0.0398027, 0.0398197", \
+            "0.0402375, 0.040581, 0.0406376, 0.0406803, 0.040712, 0.0407364, 0.040756" \
           );
         }
       }
@@ -458,9 +458,9 @@ library (flindra_typ_1p20V_25C) {
     pin (MC) {
       direction : "input";
       max_transition : 0.9;
-      capacitance : 0.00258603;
-      rise_capacitance : 0.00263868;
-      fall_capacitance : 0.00253338;
+      capacitance : 0.00258578;
+      rise_capacitance : 0.00263852;
+      fall_capacitance : 0.00253303;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -468,7 +468,7 @@ library (flindra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.19488, 0.4593, 0.9");
           index_2 ("0.0186, 0.19488, 0.4593, 0.9");
           values ( \
-            "0.0830078, 0.0288086, 0.00634766, -0.012207", \
+            "0.0830078, 0.0283203, 0.00634766, -0.012207", \
             "0.140625, 0.0917969, 0.0644531, 0.0439453", \
             "0.227539, 0.175781, 0.138184, 0.111816", \
             "0.340332, 0.277832, 0.232422, 0.194824" \
@@ -493,9 +493,9 @@ library (flindra_typ_1p20V_25C) {
           index_2 ("0.0186, 0.19488, 0.4593, 0.9");
           values ( \
             "-0.0820313, -0.027832, -0.00488281, 0.0141602", \
-            "-0.139648, -0.0908203, -0.0629883, -0.0415039", \
+            "-0.139648, -0.0908203, -0.0629883, -0.0419922", \
             "-0.227051, -0.174805, -0.136719, -0.109375", \
-            "-0.339844, -0.276855, -0.230957, -0.192383" \
+            "-0.339355, -0.276855, -0.230957, -0.192383" \
           );
         }
         fall_constraint (CONSTRAINT_4x4_fl_clk) {
@@ -505,7 +505,7 @@ library (flindra_typ_1p20V_25C) {
             "-0.050293, -0.0883789, -0.0932617, -0.0668945", \
             "-0.0859375, -0.122559, -0.129395, -0.103027", \
             "-0.0957031, -0.133301, -0.142578, -0.120117", \
-            "-0.090332, -0.135254, -0.142578, -0.123047" \
+            "-0.0908203, -0.135254, -0.142578, -0.123047" \
           );
         }
       }
@@ -514,10 +514,10 @@ library (flindra_typ_1p20V_25C) {
       direction : "input";
       clock : true;
       max_transition : 0.9;
-      capacitance : 0.0133966;
-      rise_capacitance : 0.0133957;
-      fall_capacitance : 0.0133974;
-      min_period : 0.183515;
+      capacitance : 0.0133968;
+      rise_capacitance : 0.013396;
+      fall_capacitance : 0.0133977;
+      min_period : 0.183795;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;

@@ -55,6 +55,9 @@ runs over Activ as a gate, so a Metal1 strap in a channel would bypass only the 
 stretch in that channel. The CLK pin is in row 0, beside MN9, where the /3 critical path starts
 (CLK rising -> Y2 -> QB2 -> Q2 falling -> X1 rising).
 
+Q's line (d6) lies under the D pass-through; a Metal1 stub on row 1's upper track carries Q
+right to the next Metal2 track a router can reach (layout.access_tracks), where a Via1 fits.
+
 Columns, each row left to right (names: e = row 0, d = row 1, a/b = row 2, c = row 3):
 
     row 3 PMOS:              [QB1] MP6 [VDD]       [VDD] MP5 [Y1]
@@ -661,6 +664,15 @@ def wires(s: L.Slice, g: Geometry) -> None:
     q_line = vline("d6", n["d6"][0], p["d6"][1])       # Q: MN14 and MP12 drains
     vline("d10", n["d10"][0], p["d10"][1])             # Q2: MN13 and MP11 drains
     s.rect("Metal1", x["d10"] - m, lo[0], x["d11"] + ph, lo[1])      # Q2: to its pad on d11
+    # Q's access: a stub on the upper track from the Q line right to the nearest Metal2 track a
+    # router can reach (L.access_tracks; the track over d6 is the D pass-through, where no Via1
+    # fits), its end the Via1's endcap enclosure past the track and M1.b short of Q2's line (d10)
+    narrow, endcap = L.via1_m1_half()
+    fits = [t for t in L.access_tracks()
+            if x["d6"] + m < t and t + endcap + L.rule("M1_b") <= x["d10"] - m]
+    if not fits or hi[1] - hi[0] < 2 * narrow:
+        raise CheckError("no Metal2 track a router can reach fits Q's stub in row 1's channel")
+    s.rect("Metal1", x["d6"] - m, hi[0], fits[0] + endcap, hi[1])
     s.pin("Q", q_line, y=L.grid_floor((lo[0] + hi[1]) // 2))
     # row 2: F1 stage 1
     s.row(2)

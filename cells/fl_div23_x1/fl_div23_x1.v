@@ -122,7 +122,7 @@ module fl_div23_x1 (
 `endif
 
     specify
-        (posedge CLK => (Q +: S1)) = (0.09364, 0.14275);
+        (posedge CLK => (Q +: S1)) = (0.09421, 0.14351);
 `ifndef __ICARUS__
         $setuphold(posedge CLK, posedge MC, tsetup_MC_rise, thold_MC_rise, notifier);
         $setuphold(posedge CLK, negedge MC, tsetup_MC_fall, thold_MC_fall, notifier);

@@ -12,7 +12,10 @@ Floor plan (R0, x left to right; the PMOS row above the NMOS row, a wiring chann
     NMOS row:                     [Y]   Mn  [n1] Mn1 [VSS]    [n1'] Mn0 [VDD]
     columns:   xa    pg0 xb       c0    p1  c2   p3  c4       xc    pg1 xd
 
-The A gates p1/p3 are shared by the two rows. Mp0 and Mn0 sit on their own Activ islands; their
+The A gates p1/p3 are shared by the two rows; a poly bar in the channel joins them and runs left,
+under the Y line c0, to A's contact and Metal1 pad on a Metal2 track a router can reach (between
+the VSS line xa and c0: the track above p1 is the D pass-through, where no Via1 fits).
+Mp0 and Mn0 sit on their own Activ islands; their
 sources n2'/n1' reach n2/n1 through two Metal1 wires in the channel, FB_P_WIRE and FB_N_WIRE:
 the feedback pair's source node. Cutting one of them is a one-line edit of `wires()` below.
 
@@ -102,7 +105,44 @@ class Geometry:
         for name, v in rel.items():
             setattr(self, name, L.on_grid(left + P.cont_to_act + v, name))
         self.pad_half = pad_half
+        self.access(s)
         self.check_template(s)
+
+    def access(self, s: L.Slice) -> None:
+        """A's contact: on the Metal2 track (L.access_tracks) nearest p1 between the VSS line xa
+        and the Y line c0, its Metal1 pad M1.b from both; low enough that its poly pad keeps
+        Gat.b below the Y poly pad of pg0 (the bar to p1 starts Gat.b right of that pad when it
+        would come nearer). CheckError when no track fits."""
+        r, P = L.rule, L.pitches()
+        m, half = P.m1_cont_half, r("Cnt_a") // 2
+        self.poly_pad = half + r("Cnt_d")
+        lo = self.xa + m + r("M1_b") + self.pad_half
+        hi = self.c0 - m - r("M1_b") - self.pad_half
+        hi = min(hi, self.c0 - P.cont_to_act - half - r("Cnt_e"),       # Cnt.e to the Mn island
+                 self.c0 - P.cont_to_act - self.poly_pad - r("Gat_d"))   # Gat.d to it
+        fits = [x for x in L.access_tracks() if lo <= x <= hi]
+        if not fits:
+            raise CheckError(f"no Metal2 track a router can reach fits A's pad in {lo}..{hi} dbu")
+        self.xt = fits[-1]
+        self.ya = (self.t_n1[0] + self.t_n1[1]) // 2            # the bar's centre line
+        yy = (self.t_y[0] + self.t_y[1]) // 2                    # the Y poly pads' centre line
+        y_pad_lo = yy - self.poly_pad                            # bottom of pg0's poly pad
+        self.yc = L.grid_floor(min(self.ya, y_pad_lo - r("Gat_b") - self.poly_pad))
+        if self.yc + self.poly_pad < self.ya - self.poly_pad:
+            raise CheckError("A's poly pad does not reach the bar")
+        self.bar_left = self.xt - self.poly_pad
+        if y_pad_lo - (self.ya + self.poly_pad) < r("Gat_b"):
+            self.bar_left = max(self.bar_left, self.pg0 + self.poly_pad + r("Gat_b"))
+        # Metal1 pad: as tall as M1.d needs, its top the contact's endcap
+        pad_w = 2 * self.pad_half
+        self.a_top = self.yc + half + P.m1_endcap
+        self.a_bot = self.a_top - L.grid_ceil(L.rule_area("M1_d") / pad_w)
+        rail_lo, _hi = s.rail_inner()
+        if self.t_y[0] - self.a_top < r("M1_b") or self.a_bot - rail_lo < r("M1_b"):
+            raise CheckError("A's Metal1 pad does not keep M1.b from the Y track and the rail")
+        narrow, endcap = L.via1_m1_half()
+        if self.pad_half < narrow or (self.a_top - self.a_bot) // 2 < endcap:
+            raise CheckError("A's Metal1 pad cannot enclose a Via1 (V1.c, V1.c1)")
 
     def check_template(self, s: L.Slice) -> None:
         """The template's fixed NWell/pSD edges must suit the rows (else: CheckError)."""
@@ -154,17 +194,19 @@ def devices(s: L.Slice, g: Geometry) -> dict[str, tuple]:
 
 
 def gate_contacts(s: L.Slice, g: Geometry) -> None:
-    """Poly pads and contacts: A on p1 (joined to p3 by a poly bar), Y on pg0 and pg1."""
+    """Poly pads and contacts: A on its access track (a poly bar joins p1 and p3), Y on pg0
+    and pg1."""
     r = L.rule
-    pad = r("Cnt_a") // 2 + r("Cnt_d")
-    ya = (g.t_n1[0] + g.t_n1[1]) // 2
-    s.rect("GatPoly", g.p1 - pad, ya - pad, g.p3 + g.lg // 2, ya + pad)   # A pad + bar to p3
-    s.cont(g.p1, ya)
+    pad = g.poly_pad
+    # A: the bar from left of c0 to p3 (over p1), and the pad with A's contact on its track
+    s.rect("GatPoly", g.bar_left, g.ya - pad, g.p3 + g.lg // 2, g.ya + pad)
+    s.rect("GatPoly", g.xt - pad, g.yc - pad, g.xt + pad, g.yc + pad)
+    s.cont(g.xt, g.yc)
     yy = (g.t_y[0] + g.t_y[1]) // 2
     for x in (g.pg0, g.pg1):
         s.rect("GatPoly", x - pad, yy - pad, x + pad, yy + pad)
         s.cont(x, yy)
-    for cy in (ya, yy):
+    for cy in (g.ya, yy):
         if cy - r("Cnt_a") // 2 - g.yn1 < r("Cnt_e") or g.yp0 - cy - r("Cnt_a") // 2 < r("Cnt_e"):
             raise CheckError("Cnt.e: a gate contact is too close to the Activ")
 
@@ -197,11 +239,8 @@ def wires(s: L.Slice, g: Geometry) -> None:
     FB_P_WIRE = (g.xb - m, g.t_n2[0], g.c2 + m, g.t_n2[1])   # n2 -> Mp0 source
     s.rect("Metal1", *FB_N_WIRE)
     s.rect("Metal1", *FB_P_WIRE)
-    # A: a pad over the A contact on p1, as tall as M1.d (area) needs
-    ya_top = g.t_n1[1]
-    pad_w = 2 * g.pad_half
-    pad_h = L.grid_ceil(L.rule_area("M1_d") / pad_w)
-    a_pad = s.rect("Metal1", g.p1 - g.pad_half, ya_top - pad_h, g.p1 + g.pad_half, ya_top)
+    # A: a pad over A's contact on its access track, as tall as M1.d (area) needs
+    a_pad = s.rect("Metal1", g.xt - g.pad_half, g.a_bot, g.xt + g.pad_half, g.a_top)
     # pins
     s.pin("A", a_pad)
     s.pin("Y", y_track, x=g.p1)

@@ -33,6 +33,6 @@ module fl_schm_inv_x1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.11554, 0.11610);
+        (A => Y) = (0.11583, 0.11611);
     endspecify
 endmodule

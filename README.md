@@ -29,8 +29,9 @@ FlindraSlice site (the kit's technology LEF and our LEFs), reads our Liberty in 
 routed netlist (its worst setup and hold slacks held to a second method that walks the same
 Liberty tables in Python, `flindra/tables_sta.py`), merges our cells' GDS into the routed layout
 and runs the kit's DRC (no density) and LVS against a netlist built from the hand CDLs
-([docs/block.md](docs/block.md)). Two pins
-no router reaches (under a Metal2 pass-through track) are left open, and the slices of two and
+([docs/block.md](docs/block.md)). Every signal pin of every instance is wired (the
+prescaler's output drives the Schmitt input); every signal pin of a cell's LEF has a place for a
+router's Via1 on a Metal2 track the slice leaves free (`lef.via_site`). The slices of two and
 four rows are placed by the script, not by the flow's placer: docs/block.md and UNMET.md say
 why.
 
@@ -270,7 +271,8 @@ no library of ours).
 
 ### Lab 4: fl_div23_x1 beside the 2/3 function from kit cells
 
-`make compare-lab4` at commit bcbb70c (400 s wall, 4 workers; figures in
+`make compare-lab4` at tree 41fd7a3 + the uncommitted changes of the next commit (Q's access
+stub; 653 s wall on 8 cores shared with two other runs; figures in
 [labs/lab4/compare.yaml](labs/lab4/compare.yaml)): our slice and the same function from kit cells
 (flindra/kitfunc.py: two `sg13g2_dfrbp_1` and an `sg13g2_a21oi_1`, D1 = not (Q1 or (Q2_N and MC)),
 D2 = Q1_N, Q = Q2_N, RESET_B tied high; each kit cell extracted by the same Magic flow, no wiring
@@ -279,11 +281,11 @@ fmax by an upward sweep of 5 % steps and 5 bisection steps). div2 = MC low, div3
 
 | figure | fl_div23_x1 | kit function | ratio |
 |---|---|---|---|
-| fmax divide by 2, tt (mos_tt, 1.20 V, 25 C, RC nominal) | 6.308 GHz | 2.196 GHz | 2.872 |
-| fmax divide by 3, tt | 5.449 GHz | 2.160 GHz | 2.523 |
-| fmax divide by 2, ss (mos_ss, 1.08 V, 125 C, RC hrhc) | 3.705 GHz | 1.318 GHz | 2.811 |
+| fmax divide by 2, tt (mos_tt, 1.20 V, 25 C, RC nominal) | 6.251 GHz | 2.196 GHz | 2.847 |
+| fmax divide by 3, tt | 5.441 GHz | 2.160 GHz | 2.519 |
+| fmax divide by 2, ss (mos_ss, 1.08 V, 125 C, RC hrhc) | 3.677 GHz | 1.318 GHz | 2.790 |
 | fmax divide by 3, ss | 3.428 GHz | 1.294 GHz | 2.649 |
-| energy per CLK cycle drawn from VDD, 1 GHz, tt, divide by 2 / by 3 | 43.990 / 34.671 fJ | 139.638 / 111.154 fJ | 0.315 / 0.312 |
+| energy per CLK cycle drawn from VDD, 1 GHz, tt, divide by 2 / by 3 | 44.076 / 34.731 fJ | 139.638 / 111.154 fJ | 0.316 / 0.312 |
 | area (placement boundaries) | 65.32 um2 (4.32 x 15.12) | 114.31 um2 (cells only) | 0.571 |
 
 - The project's target, 2 x the kit function's fmax at every corner and modulus

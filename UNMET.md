@@ -22,7 +22,6 @@ release is cut while it holds a row.
 | the kit's `pre_layout` in extracted netlists (../shared/kit-notes.md) | not decided: every extracted netlist (and every schematic bench) runs with the kit's default pre_layout=1, which may count part of the gate-overlap capacitance twice after extraction. Measured on the divider bench at tt (1.20 V, 25 C), commit 5b6ae62 with the re-measured files uncommitted (`python -m flindra.divider fmax NETLIST CELL tt DIR` on the extracted netlists of `make compare`, with `pre_layout=0` appended to every MOS line): fl_tspc_div2_x1 8.32 GHz against 7.23 GHz, sg13g2_dfrbp_1 3.22 GHz against 2.65 GHz, so the fmax ratio is 2.58 against 2.72 (at 27 C, commit 00859bb, the same figures). Both sides of the comparison and the pass marks use 1 |
 | sg13g2_dfrbp_1 leakage at tt against the kit's Liberty (tests/test_44_compare_figures.py, 10 % per state) | unmet at tt 25 C: the extracted kit cell on our ngspice bench draws 0.889 to 0.936 x its typ_1p20V_25C Liberty leakage (CLK high, Q low: 0.536 nW against 0.603 nW); at ss within 1.4 %. `make compare` at commit 5b6ae62 (tree with the re-measured files uncommitted). Why was not found (the kit's Liberty netlist, model version or pre_layout are candidates).  tests/test_44_compare_figures.py keeps the tt case as an xfail. |
 | full DRC with density on the fl_clkin capstone | the capstone does not exist; cell-level DRC runs with `--no_density` (a lone cell or small column fails density by nature) |
-| routed block: `A` of fl_schm_inv_x1 and `Q` of fl_div23_x1 out of the router's reach | each pin's Metal1 lies under the Metal2 pass-through track at x 2.06..2.26 um of its slice, where no Via1 with its Metal2 pad fits; OpenROAD stops with "No access point" for each (tests/test_71_block.py). The block (`make block`, docs/block.md) leaves both open, so it places and routes every cell and passes DRC and LVS but does not wire the Schmitt inverter's input or the prescaler's output. Moving the pins changes the lab-1 and lab-4 reference layouts and their views: not done |
 | routed block: the slices of two and four rows placed by the script | OpenROAD's detailed placement does not know a slice's rail pattern and put fl_tspc_div2_x1 on a row whose bottom rail is VDD (VDD and VSS short); `block.fixed` in spec.yaml places fl_tspc_div2_x1 and fl_div23_x1 on VSS-bottom rows, the flow places the rest |
 | routed block: STA without route parasitics | OpenSTA reads the routed netlist with no SPEF (no extraction rules of the kit are set up for our cells' routes) |
 | routed block: fl_tap as filler | fl_fill is not drawn; every empty site is filled with fl_tap |

@@ -57,21 +57,26 @@ and LVS on the result. `tests/test_71_block.py` runs it in CI. The values are sp
    CDLs as committed, flattened so that every slice's NWell islands are the block's: a taller
    slice's inner island (`VPB_1` of `fl_div23_x1`) joins the row pair's NWell across the row.
    The fl_tap slices come from the DEF (the flow inserted them); they have no signal pins.
-10. **Open pins.** The netlist leaves open exactly the pins `block.open_pins` names (below);
-    another open pin, or a named pin that the netlist connects, fails the block.
+10. **Every pin wired.** The netlist wires every signal pin of every instance (the prescaler's
+    `Q` drives the Schmitt inverter's `A`, the case c-block-open-pins); a pin left open fails
+    the block (`block.open_pin_problems`).
+
+## Pin access
+
+Up to commit 41fd7a3 two pins were out of the router's reach and the block left them open: `A`
+of `fl_schm_inv_x1` and `Q` of `fl_div23_x1` lay under the D pass-through track (x 2.06..2.26
+um) of their slices, where a Via1's Metal2 pad cannot keep M2.b from the track, and OpenROAD
+stopped with "No access point" for each. Each pin now reaches a free Metal2 track: the Schmitt
+inverter's A contact and pad sit on the track at x 1.20 um (a poly bar under the Y line joins
+them to the gates), and the prescaler's Q line has a Metal1 stub to the track at x 2.64 um.
+`lef.via_site` looks for such a place on every signal pin of a LEF (the cut on a track the slice
+leaves free, the Via1's Metal1 touching the pin and M1.b from the Metal1 of other nets), and the
+LEF check fails a pin without one (`tests/test_60_lef.py`, with the LEFs of 3bc1cc7 as planted
+inputs). A lab grade does not check pin access (the labs' template items do not name it): a
+student's slice may place its pins anywhere on Metal1.
 
 ## What the block does not do
 
-- **Two pins are out of the router's reach**: `A` of `fl_schm_inv_x1` (Metal1 x 1.875..2.135
-  um) and `Q` of `fl_div23_x1` (x 2.165..2.325 um) lie under the Metal2 pass-through track at
-  x 2.06..2.26 um of their slice; a Via1 on them needs a Metal2 pad that the track's spacing
-  does not leave room for, and OpenROAD stops with "No access point" for each
-  (`test_open_pins_are_out_of_the_routers_reach`). The block leaves both open (`block.open_pins`):
-  the Schmitt inverter's input and the prescaler's output are not wired, so the block does not
-  divide or shape anything; it places and routes every cell and passes DRC and LVS with the
-  pins that can be reached (`CLK` and `Q` of `fl_tspc_div2_x1`, `CLK` and `MC` of `fl_div23_x1`,
-  `Y` of `fl_schm_inv_x1`). Moving the pins off the pass-through tracks changes the lab-1 and
-  lab-4 reference layouts and their views: not done here (UNMET.md).
 - The taller slices are placed by the script, not by the flow's placer (step 2).
 - Density is not run (the capstone's full run, UNMET.md); no SPEF is read by the STA (no
   parasitics of the routes).
@@ -80,5 +85,8 @@ and LVS on the result. `tests/test_71_block.py` runs it in CI. The values are sp
 
 `tests/damage/block/`: the Q pin of `fl_tspc_div2_x1`'s LEF moved off its shape (the block
 then fails LVS, and DRC with an M1.d marker where the router's via lands); the two-row slice
-fixed on an MX row (the rail check and LVS fail). Garbled inputs (a DEF cut short, no openroad,
-a Liberty cut short, a route log without its count) are errors.
+fixed on an MX row (the rail check and LVS fail); the Schmitt inverter's A put back under the D
+pass-through (the router stops). Two other wirings of every pin (the TSPC's Q into the Schmitt
+input; the input `mc` through the Schmitt inverter into MC) are placed and routed as well.
+Garbled inputs (a DEF cut short, no openroad, a Liberty cut short, a route log without its
+count) are errors.

@@ -29,6 +29,13 @@ neighbours' by abutment, and as OBS a router keeps its own Metal2 off them. A tw
 (`fl_tspc_div2_x1`) has one pin VSS with a PORT for each of its two VSS rails; nothing in the
 macro joins the two ports: they join outside the slice (a column's VSS spine, below).
 
+A router reaches a pin with a Via1 from Metal2. The library's slices put every signal pin where
+one fits: on a Metal2 track of the x grid that is not a pass-through (x = 0.24, 1.20, 1.68,
+2.64, 3.12, 3.60 um; `layout.access_tracks`), a Via1's Metal1 touching the pin and keeping M1.b
+from the Metal1 of other nets. The LEF check holds it (`lef.via_site`); the routed block
+(docs/block.md) wires every pin. A pin under a pass-through track has no such place (the Via1's
+Metal2 pad cannot keep M2.b from the track). The lab grades do not check it.
+
 ## The frame (R0, origin at the bottom-left corner)
 
 | item | value | why |

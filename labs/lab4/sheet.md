@@ -479,37 +479,37 @@ the same function (the same Q, the same MC levels and timing) built from kit cel
 by the same Magic flow as the slice, at each corner's RC, and the cells are joined without any
 wire between them: the comparison favours the kit function by the wiring a placed block would
 add. Both run on the benches above. The figures are those of the run `make compare-lab4 (python -m flindra.compare_prescaler runs/compare_lab4 labs/lab4/compare.yaml)` at
-commit `bcbb70c` (`labs/lab4/compare.yaml`, its fields `command` and
+commit `41fd7a3 + uncommitted changes` (`labs/lab4/compare.yaml`, its fields `command` and
 `commit`). fmax is found as the grader finds it (above).
 
 | quantity | `fl_div23_x1` | `kit_div23` | unit | source |
 |---|---|---|---|---|
-| fmax, tt (nominal RC), dividing by 2 | 6.308 | 2.196 | GHz | `cells.fl_div23_x1.modulus.mc_low`, `compare cells.fl_div23_x1.corners.tt.fmax_ghz.div2`, `compare cells.kit_div23.corners.tt.fmax_ghz.div2` |
-| fmax, tt (nominal RC), dividing by 3 | 5.449 | 2.160 | GHz | `cells.fl_div23_x1.modulus.mc_high`, `compare cells.fl_div23_x1.corners.tt.fmax_ghz.div3`, `compare cells.kit_div23.corners.tt.fmax_ghz.div3` |
-| fmax, ss (hrhc RC), dividing by 2 | 3.705 | 1.318 | GHz | `cells.fl_div23_x1.modulus.mc_low`, `compare cells.fl_div23_x1.corners.ss.fmax_ghz.div2`, `compare cells.kit_div23.corners.ss.fmax_ghz.div2` |
+| fmax, tt (nominal RC), dividing by 2 | 6.251 | 2.196 | GHz | `cells.fl_div23_x1.modulus.mc_low`, `compare cells.fl_div23_x1.corners.tt.fmax_ghz.div2`, `compare cells.kit_div23.corners.tt.fmax_ghz.div2` |
+| fmax, tt (nominal RC), dividing by 3 | 5.441 | 2.160 | GHz | `cells.fl_div23_x1.modulus.mc_high`, `compare cells.fl_div23_x1.corners.tt.fmax_ghz.div3`, `compare cells.kit_div23.corners.tt.fmax_ghz.div3` |
+| fmax, ss (hrhc RC), dividing by 2 | 3.677 | 1.318 | GHz | `cells.fl_div23_x1.modulus.mc_low`, `compare cells.fl_div23_x1.corners.ss.fmax_ghz.div2`, `compare cells.kit_div23.corners.ss.fmax_ghz.div2` |
 | fmax, ss (hrhc RC), dividing by 3 | 3.428 | 1.294 | GHz | `cells.fl_div23_x1.modulus.mc_high`, `compare cells.fl_div23_x1.corners.ss.fmax_ghz.div3`, `compare cells.kit_div23.corners.ss.fmax_ghz.div3` |
-| fmax ratio, tt, dividing by 2: ours over the kit function's | 2.872 | — | × | `cells.fl_div23_x1.modulus.mc_low`, `compare fmax_ratio.tt.div2` |
-| fmax ratio, tt, dividing by 3: ours over the kit function's | 2.523 | — | × | `cells.fl_div23_x1.modulus.mc_high`, `compare fmax_ratio.tt.div3` |
-| fmax ratio, ss, dividing by 2: ours over the kit function's | 2.811 | — | × | `cells.fl_div23_x1.modulus.mc_low`, `compare fmax_ratio.ss.div2` |
+| fmax ratio, tt, dividing by 2: ours over the kit function's | 2.847 | — | × | `cells.fl_div23_x1.modulus.mc_low`, `compare fmax_ratio.tt.div2` |
+| fmax ratio, tt, dividing by 3: ours over the kit function's | 2.519 | — | × | `cells.fl_div23_x1.modulus.mc_high`, `compare fmax_ratio.tt.div3` |
+| fmax ratio, ss, dividing by 2: ours over the kit function's | 2.790 | — | × | `cells.fl_div23_x1.modulus.mc_low`, `compare fmax_ratio.ss.div2` |
 | fmax ratio, ss, dividing by 3: ours over the kit function's | 2.649 | — | × | `cells.fl_div23_x1.modulus.mc_high`, `compare fmax_ratio.ss.div3` |
-| energy per CLK period drawn from VDD, at 1.00 GHz, tt, dividing by 2 | 43.990 | 139.638 | fJ | `compare cells.fl_div23_x1.corners.tt.energy_f_ghz`, `cells.fl_div23_x1.modulus.mc_low`, `compare cells.fl_div23_x1.corners.tt.energy_fj.div2`, `compare cells.kit_div23.corners.tt.energy_fj.div2` |
-| energy per CLK period drawn from VDD, at 1.00 GHz, tt, dividing by 3 | 34.671 | 111.154 | fJ | `compare cells.fl_div23_x1.corners.tt.energy_f_ghz`, `cells.fl_div23_x1.modulus.mc_high`, `compare cells.fl_div23_x1.corners.tt.energy_fj.div3`, `compare cells.kit_div23.corners.tt.energy_fj.div3` |
+| energy per CLK period drawn from VDD, at 1.00 GHz, tt, dividing by 2 | 44.076 | 139.638 | fJ | `compare cells.fl_div23_x1.corners.tt.energy_f_ghz`, `cells.fl_div23_x1.modulus.mc_low`, `compare cells.fl_div23_x1.corners.tt.energy_fj.div2`, `compare cells.kit_div23.corners.tt.energy_fj.div2` |
+| energy per CLK period drawn from VDD, at 1.00 GHz, tt, dividing by 3 | 34.731 | 111.154 | fJ | `compare cells.fl_div23_x1.corners.tt.energy_f_ghz`, `cells.fl_div23_x1.modulus.mc_high`, `compare cells.fl_div23_x1.corners.tt.energy_fj.div3`, `compare cells.kit_div23.corners.tt.energy_fj.div3` |
 | area: the placement boundary; for the kit function, its cells' boundaries summed | 65.3184 | 114.3072 | um2 | `compare cells.fl_div23_x1.area_um2`, `compare cells.kit_div23.area_um2` |
 | placement boundary, width × height | 4.32 × 15.12 | — | um | `compare cells.fl_div23_x1.boundary_um.0`, `compare cells.fl_div23_x1.boundary_um.1` |
 
 Against the target and the pass mark, in this run:
 
-- tt, dividing by 2 (from `cells.fl_div23_x1.modulus.mc_low`): the reference slice's fmax is 2.872 × (from `compare fmax_ratio.tt.div2`) the
+- tt, dividing by 2 (from `cells.fl_div23_x1.modulus.mc_low`): the reference slice's fmax is 2.847 × (from `compare fmax_ratio.tt.div2`) the
   kit function's, at or above the target of
-  2.00 × (from `labs.lab4.limits.target_ratio`); its fmax 6.308 GHz (from `compare cells.fl_div23_x1.corners.tt.fmax_ghz.div2`) clears
+  2.00 × (from `labs.lab4.limits.target_ratio`); its fmax 6.251 GHz (from `compare cells.fl_div23_x1.corners.tt.fmax_ghz.div2`) clears
   the pass mark 5.24844 GHz (from `labs.lab4.limits.fmax_pass_ratio.tt.div2 × labs.lab4.limits.kit_fmax_ghz.tt.div2`).
-- tt, dividing by 3 (from `cells.fl_div23_x1.modulus.mc_high`): the reference slice's fmax is 2.523 × (from `compare fmax_ratio.tt.div3`) the
+- tt, dividing by 3 (from `cells.fl_div23_x1.modulus.mc_high`): the reference slice's fmax is 2.519 × (from `compare fmax_ratio.tt.div3`) the
   kit function's, at or above the target of
-  2.00 × (from `labs.lab4.limits.target_ratio`); its fmax 5.449 GHz (from `compare cells.fl_div23_x1.corners.tt.fmax_ghz.div3`) clears
+  2.00 × (from `labs.lab4.limits.target_ratio`); its fmax 5.441 GHz (from `compare cells.fl_div23_x1.corners.tt.fmax_ghz.div3`) clears
   the pass mark 4.0176 GHz (from `labs.lab4.limits.fmax_pass_ratio.tt.div3 × labs.lab4.limits.kit_fmax_ghz.tt.div3`).
-- ss, dividing by 2 (from `cells.fl_div23_x1.modulus.mc_low`): the reference slice's fmax is 2.811 × (from `compare fmax_ratio.ss.div2`) the
+- ss, dividing by 2 (from `cells.fl_div23_x1.modulus.mc_low`): the reference slice's fmax is 2.790 × (from `compare fmax_ratio.ss.div2`) the
   kit function's, at or above the target of
-  2.00 × (from `labs.lab4.limits.target_ratio`); its fmax 3.705 GHz (from `compare cells.fl_div23_x1.corners.ss.fmax_ghz.div2`) clears
+  2.00 × (from `labs.lab4.limits.target_ratio`); its fmax 3.677 GHz (from `compare cells.fl_div23_x1.corners.ss.fmax_ghz.div2`) clears
   the pass mark 3.43998 GHz (from `labs.lab4.limits.fmax_pass_ratio.ss.div2 × labs.lab4.limits.kit_fmax_ghz.ss.div2`).
 - ss, dividing by 3 (from `cells.fl_div23_x1.modulus.mc_high`): the reference slice's fmax is 2.649 × (from `compare fmax_ratio.ss.div3`) the
   kit function's, at or above the target of
