@@ -205,11 +205,12 @@ Each figure names the run that made it.
   (tt) and 3004 s (ss) of job time, 2065 s and 1836 s of them the setup / hold searches: per
   run about 1.4 x the time of the run before (15 runs a search against 13, the probe
   counted); why was not measured.
-- `make block` at commit 43276ac, on the 8-core machine of this project's kind: 27 s wall;
-  rails: every slice on rows of its own rails; OpenSTA worst setup / hold slack 0.9022 / 0.0425
-  ns at tt and 0.8415 / 0.0659 ns at ss (1 GHz clock, no route parasitics); the kit DRC 0
-  markers in 862 rules (no density); the kit LVS "netlists match" (docs/block.md; two pins left
-  open, UNMET.md).
+- `make block` at commit dbadd68, on the 8-core machine of this project's kind: 33 s wall; open
+  pins: none (every signal pin of every instance wired); rails: every slice on rows of its own
+  rails; worst setup / hold slack 0.7647 / 0.0425 ns at tt and 0.6191 / 0.0659 ns at ss (1 GHz
+  clock, no route parasitics), the same to 4 decimals from OpenSTA and from the second method
+  (flindra/tables_sta.py); the kit DRC 0 markers in 862 rules (no density); the kit LVS
+  "netlists match" (docs/block.md).
 - `make grade` at commit 5b6ae62 (tree with the re-measured files uncommitted): 25 s wall (DRC,
   LVS and BEHAVIOUR side by side), 100/100; the lab-1 reference (extracted slice, ramp method):
 
