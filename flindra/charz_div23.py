@@ -290,9 +290,11 @@ def constraint_search(netlist, cell, corner, run_dir, kind: str, direction: str,
 
     def pred(tau):
         t_cross = t_e - tau if kind == "setup" else t_e + tau
+        # every run measures MC's charge (the first run's is kept): a setup and a hold search
+        # of one point then run the same decks at the same MC crossings, which a shared
+        # FLINDRA_SIM_CACHE runs once (flindra/sim.py)
         r = constraint_run(netlist, cell, corner, run_dir / f"tau_{tau * 1e12:+.3f}ps",
-                           "run", clk_tr, mc_tr, old, new, t_cross, d, s, e,
-                           mc_window=not runs)
+                           "run", clk_tr, mc_tr, old, new, t_cross, d, s, e, mc_window=True)
         runs[tau] = r
         return r["level"] == want
 

@@ -174,24 +174,151 @@ def _put_spiceinit(run_dir: Path) -> None:
             os.unlink(tmp)
 
 
-def run_ngspice(deck: Path) -> str:
-    """Run ngspice -b on deck in its folder (with the kit's .spiceinit); return its output."""
+# ----------------------------------------------------------------------------------------------
+# runs of one deck shared: FLINDRA_SIM_CACHE names a folder in which each ngspice run leaves its
+# output, keyed by what ngspice reads; a later run of the same deck takes that output instead of
+# running again (tests/conftest.py sets one folder for a test session, flindra/views.py one for
+# a views run). The key: the deck's lines less its title and its comment lines, each file path
+# in it replaced by the file's content (lines less comments; files of the kit by path, size and
+# time), the run folder's own path by a placeholder, and the kit's .spiceinit, the ngspice
+# binary and the environment the run gets. Anything else in a line is in the key as written.
+
+CACHE_ENV = "FLINDRA_SIM_CACHE"
+_PATH = re.compile(r"""(?<![\w.])(/[^\s"'()=,]+)""")
+_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)\"?", re.I)
+
+
+def _file_key(path: Path, cache: dict, run_dir: Path, depth: int = 0) -> str:
+    """A file in a key: the kit's by path, size and time; any other by its lines less comments,
+    each with the files it names in turn (includes of includes)."""
+    import hashlib
+    path = path.resolve()
+    if path in cache:
+        return cache[path]
+    if depth > 8:
+        raise CheckError(f"{path}: includes nested deeper than 8 (a loop?)")
+    st = path.stat()
+    kit = pdk_root()
+    if path.is_relative_to(kit):
+        key = f"kit:{path.relative_to(kit)}:{st.st_size}:{st.st_mtime_ns}"
+    else:
+        h = hashlib.sha256()
+        for line in path.read_text(errors="replace").splitlines():
+            if not line.lstrip().startswith("*"):
+                h.update(_key_line(line, path.parent, run_dir, cache, depth + 1).encode() + b"\n")
+        key = f"file:{h.hexdigest()}"
+    cache[path] = key
+    return key
+
+
+def _key_line(line: str, base: Path, run_dir: Path, cache: dict, depth: int = 0) -> str:
+    """One line of a deck or included file as the key holds it: every file it names replaced by
+    _file_key, the run folder's path by <RUN>."""
+    m = _INCLUDE.match(line)
+    if m and not m.group(1).startswith("/") and (base / m.group(1)).is_file():
+        line = line.replace(m.group(1), _file_key(base / m.group(1), cache, run_dir, depth))
+
+    def sub(mm):
+        p = Path(mm.group(1))
+        if p.is_file():
+            return _file_key(p, cache, run_dir, depth)
+        return mm.group(1).replace(str(run_dir), "<RUN>")
+    return _PATH.sub(sub, line)
+
+
+def deck_key(deck: Path) -> str:
+    """The cache key of a deck run in its folder (the comment block above)."""
+    import hashlib
+    run_dir = deck.parent.resolve()
+    files: dict = {}
+    h = hashlib.sha256()
+    for line in deck.read_text().splitlines()[1:]:        # ngspice reads line 1 as the title
+        if not line.lstrip().startswith("*"):
+            h.update(_key_line(line, run_dir, run_dir, files).encode() + b"\n")
+    ngspice = Path(tool("ngspice")).resolve()
+    st = ngspice.stat()
+    h.update(f"{ngspice}:{st.st_size}:{st.st_mtime_ns}".encode())
+    h.update(_file_key(kit_spiceinit(), files, run_dir).encode())
+    h.update(f"{pdk_root()}:OMP_NUM_THREADS=1".encode())
+    return h.hexdigest()
+
+
+def _outputs(deck: Path, before: dict) -> list[str]:
+    """The files of the deck's folder that the run wrote: named in the deck (its wrdata and
+    write targets) and new or changed since `before`."""
+    text = deck.read_text()
+    out = []
+    for p in deck.parent.iterdir():
+        if p.is_file() and p.name != deck.name and p.name in text \
+                and before.get(p.name) != p.stat().st_mtime_ns:
+            out.append(p.name)
+    return sorted(out)
+
+
+def _execute(deck: Path) -> tuple[int, str, str]:
+    """(exit code, output, where it ran) of ngspice -b on deck, or of the same deck's earlier run
+    when FLINDRA_SIM_CACHE is set and holds one (its output files copied into deck's folder)."""
     ngspice = tool("ngspice")
     run_dir = deck.parent
     _put_spiceinit(run_dir)
     env = dict(os.environ)
     env.update(PDK_ROOT=str(pdk_root().parent), PDK=pdk_root().name, OMP_NUM_THREADS="1")
-    try:
-        proc = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=env,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    except OSError as exc:
-        raise CheckError(f"cannot run ngspice: {exc}") from exc
-    out = proc.stdout + proc.stderr
+    root = os.environ.get(CACHE_ENV)
+
+    def run() -> tuple[int, str]:
+        try:
+            proc = subprocess.run([ngspice, "-b", deck.name], cwd=run_dir, env=env,
+                                  stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        except OSError as exc:
+            raise CheckError(f"cannot run ngspice: {exc}") from exc
+        return proc.returncode, proc.stdout + proc.stderr
+
+    if not root:
+        return (*run(), str(run_dir))
+    import fcntl
+    key = deck_key(deck)
+    entry = Path(root) / key[:2] / key
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    with open(entry.parent / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        meta = entry / "meta.json"
+        if meta.is_file():
+            try:
+                m = json.loads(meta.read_text())
+                for name in m["files"]:
+                    shutil.copyfile(entry / "files" / name, run_dir / name)
+                return int(m["code"]), str(m["out"]), str(m["ran_in"])
+            except (OSError, ValueError, KeyError, TypeError):
+                pass                                      # an unreadable entry: run again
+        before = {p.name: p.stat().st_mtime_ns for p in run_dir.iterdir() if p.is_file()}
+        code, out = run()
+        names = _outputs(deck, before)
+        tmp = Path(tempfile.mkdtemp(prefix=f"{key}.", dir=entry.parent))
+        (tmp / "files").mkdir()
+        for name in names:
+            shutil.copyfile(run_dir / name, tmp / "files" / name)
+        (tmp / "meta.json").write_text(json.dumps({"code": code, "out": out, "files": names,
+                                                   "ran_in": str(run_dir)}))
+        if entry.exists():
+            shutil.rmtree(entry)
+        os.replace(tmp, entry)
+        return code, out, str(run_dir)
+
+
+def run_ngspice(deck: Path) -> str:
+    """Run ngspice -b on deck in its folder (with the kit's .spiceinit); return its output (with
+    FLINDRA_SIM_CACHE set, an identical deck's earlier output: the log's first line says where
+    that run was made)."""
+    code, out, ran_in = _execute(deck)
     log = deck.with_suffix(".log")
-    log.write_text(out)
-    if proc.returncode != 0:
+    if Path(ran_in).resolve() != deck.parent.resolve():
+        log.write_text(f"* flindra.sim: the output of the same deck run in {ran_in} "
+                       f"({CACHE_ENV})\n{out}")
+    else:
+        log.write_text(out)
+    if code != 0:
         tail = [ln for ln in out.splitlines() if ln.strip()][-3:]
-        raise CheckError(f"ngspice exited {proc.returncode} on {deck.name}: {' | '.join(tail)} (log {log})")
+        raise CheckError(f"ngspice exited {code} on {deck.name}: {' | '.join(tail)} (log {log})")
     for bad in ("simulation(s) aborted", "Timestep too small", "doAnalyses:",
                 "could not find a valid modelname", "unknown subckt", "Could not find include file"):
         if bad.lower() in out.lower():

@@ -15,7 +15,9 @@ For every cell of spec.yaml `views.cells`, in RUN_DIR:
     views.json                        what was run: command, commit, wall time per step
 
 Each ngspice run is one job of a thread pool of N workers (default: the machine's cores), one
-thread a run. `--install` copies the regenerated views over the committed ones (INSTALLED);
+thread a run; a deck that an earlier run of the same views run already ran is not run again
+(flindra/sim.py, FLINDRA_SIM_CACHE: a folder in RUN_DIR unless the environment names one).
+`--install` copies the regenerated views over the committed ones (INSTALLED);
 CI regenerates them into a run folder and compares (tests/test_70_views.py).
 """
 from __future__ import annotations
@@ -26,6 +28,7 @@ import os
 import re
 import shutil
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -217,6 +220,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--install", action="store_true",
                     help="copy the regenerated views over the committed files")
     args = ap.parse_args(argv)
+    from flindra import sim
+    if not os.environ.get(sim.CACHE_ENV):
+        # identical decks of this run (the setup and hold searches of one point, the transition
+        # search's first row and the table's last) run once (flindra/sim.py)
+        args.run_dir.mkdir(parents=True, exist_ok=True)
+        os.environ[sim.CACHE_ENV] = str(Path(tempfile.mkdtemp(prefix="simcache.",
+                                                              dir=args.run_dir)).resolve())
     try:
         summary = build(args.run_dir, args.jobs)
         print(json.dumps(summary, indent=1))

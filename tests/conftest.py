@@ -13,6 +13,20 @@ from flindra.config import REPO
 sys.path.insert(0, str(Path(__file__).parent))
 
 
+@pytest.fixture(scope="session", autouse=True)
+def sim_cache(tmp_path_factory):
+    """One FLINDRA_SIM_CACHE folder for the session (flindra/sim.py): a deck that an earlier run
+    of the session ran (in this process or in a grader it starts) takes that run's output."""
+    from flindra import sim
+    old = os.environ.get(sim.CACHE_ENV)
+    os.environ[sim.CACHE_ENV] = str(tmp_path_factory.mktemp("simcache"))
+    yield Path(os.environ[sim.CACHE_ENV])
+    if old is None:
+        os.environ.pop(sim.CACHE_ENV, None)
+    else:
+        os.environ[sim.CACHE_ENV] = old
+
+
 @pytest.fixture(scope="session")
 def ref_grade(tmp_path_factory):
     run = tmp_path_factory.mktemp("grade_lab1_reference")
