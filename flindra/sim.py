@@ -16,6 +16,10 @@ a missing, unparsable or NaN value, a threshold outside the bench's own consiste
 that applied other values than the spec raises CheckError.
 
 judge(), agreement() and worst() are pure: numbers in, verdict out.
+
+run_ngspice(deck) runs every deck of the project. With FLINDRA_SIM_CACHE set (a test session, a
+views run) a deck that an earlier run already ran, with the same files, takes that run's output
+instead of running again (deck_key below says what makes two runs the same).
 """
 from __future__ import annotations
 
