@@ -184,6 +184,30 @@ CLK pass-through off its track.
 
 Each figure names the run that made it.
 
+- **CI on a 2-core machine: 82 minutes, over the brief's 60 (not met; UNMET.md).**
+  `git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) CI=true taskset -c 6,7 /usr/bin/time -v
+  bash .ci/run` at commit cd1d26d, on the 8-core machine of this project's kind confined to 2 cores
+  (a sitecustomize on PYTHONPATH made Python's os.cpu_count() give the 2 allowed cores, so every
+  pool sized itself as on a 2-core machine): green, 2170 passed and 11 xfailed, 4905 s wall
+  (4871 s pytest), 8715 s user and 249 s system time (182 % of a core). Before (the issue's run
+  at 3bc1cc7, the same set-up): 6686 s wall, 11973 s user and 312 s system time.
+  - What cut it (cd1d26d): a deck that an earlier run of the session ran is not run again
+    (flindra/sim.py, FLINDRA_SIM_CACHE; tests/conftest.py sets one folder for the session). In
+    that run the views regeneration (tests/conftest.py `views_run`, 2 workers) made 2926 ngspice
+    runs, 1087 of them taken from an identical earlier deck: 900 of the 960 runs of
+    fl_div23_x1's hold searches (the same decks as its setup searches), 85 of its 150 fmax runs
+    (the lab-4 grades of tests/test_41 had run them), the transition searches' first rows, some
+    pulse-width runs. The lab-4 grades of the reference and of tests/test_41's damaged copies
+    share their behaviour runs the same way.
+  - What is left: the views regeneration alone is about 38 minutes of the 82 (its distinct
+    runs, by the time between each deck and its log: fl_div23_x1's 32 setup searches 1212 s,
+    fl_schm_inv_x1's 14 table rows 1117 s (1 ps time step over 40 ns, seven loads a deck),
+    fl_div23_x1's pulse-width searches 374 s, table rows 359 s, leakage 276 s, transition
+    search 251 s, lowest frequency 210 s, fmax 191 s; fl_schm_inv_x1's leakage 250 s), then
+    tests/test_84 (the lab-4 faults graded in full), tests/test_64 (every Liberty entry of ours
+    against an independent run), tests/test_85 (the lab-4 limits measured again) and
+    tests/test_41. Reaching 60 minutes on 2 cores needs cheaper characterisation and grading
+    methods, which would change the Liberty figures and the grades' runs: not done.
 - `git clone . /tmp/c && cd /tmp/c && HOME=$(mktemp -d) bash .ci/run` at commit 02b6c22, on the
   8-core machine of this project's kind: green, 2040 passed and 11 xfailed (the UNMET.md rows
   named in each), 2672 s wall (2633 s of them pytest, the rest the venv from PyPI); the views are
@@ -194,8 +218,7 @@ Each figure names the run that made it.
   4 workers: 2025 passed, 11 xfailed, 3446 s. At fbfd25c, before the views of fl_div23_x1: 1775
   passed, 11 xfailed, 2030 s. At e76ff3f, before lab 4: 1373 passed, 11 xfailed, 778 s. The
   lab-1 faults and the lab-3 faults are each graded four at a time (half the cores); most other
-  kit steps run one after another. Not yet run on a 2-core machine, where the faults are graded
-  one at a time.
+  kit steps run one after another.
 - `make views VIEWS_INSTALL=1` at commit 47984df: 110 s wall on 8 cores (characterisation of
   both corners 102 s, ngspice runs spread over 8 workers, one thread each). With fl_div23_x1
   (tree 5409257 + uncommitted changes, with 10 bisection steps where 9972876 took in 12):
