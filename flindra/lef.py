@@ -528,23 +528,30 @@ def via_site(macro: Macro, pin: Pin, dbu: float) -> tuple[int, int] | None:
     free (layout.access_tracks, whose pads keep M2.b from the pass-throughs), the Via1's Metal1
     (the cut with V1.c on two opposite sides and V1.c1 on the other two, either way round)
     overlapping or touching the pin's Metal1 (the router fills what lies between with Metal1),
-    and M1.b from the Metal1 of every other pin and of the OBS. The lowest such place on the
-    first track that has one, or None."""
+    and M1.b from the Metal1 of every other pin and of the OBS; the Via1's Metal2 pad (the cut
+    with M2.c) M2.b from every Metal2 of the macro (the pass-throughs and any other). The lowest
+    such place on the first track that has one, or None."""
     import klayout.db as db
 
     from flindra import layout as L
 
-    def m1(rects):
-        return db.Region([_box(r, dbu) for r in rects if r.layer == "Metal1"]).merged()
-    metal = m1(pin.rects)
-    others = m1([r for p in macro.pins if p is not pin for r in p.rects] + macro.obs)
+    def on(layer, rects):
+        return db.Region([_box(r, dbu) for r in rects if r.layer == layer]).merged()
+    every = [r for p in macro.pins for r in p.rects] + macro.obs
+    metal = on("Metal1", pin.rects)
+    others = on("Metal1", [r for p in macro.pins if p is not pin for r in p.rects] + macro.obs)
+    metal2 = on("Metal2", every)
     if metal.is_empty():
         return None
     narrow, endcap = L.via1_m1_half()
+    pad = L.rule("V1_a") // 2 + L.rule("Mn_c")
     space = L.rule("M1_b")
     bb = metal.bbox()
     for x in L.access_tracks():
         for y in range(bb.bottom - endcap, bb.top + endcap + 1, L.grid_dbu()):
+            m2 = db.Region(db.Box(x - pad, y - pad, x + pad, y + pad)).sized(L.rule("Mn_b"))
+            if not (metal2 & m2).is_empty():
+                continue
             for hx, hy in ((narrow, endcap), (endcap, narrow)):
                 foot = db.Region(db.Box(x - hx, y - hy, x + hx, y + hy))
                 if foot.interacting(metal).is_empty():

@@ -182,14 +182,24 @@ def _put_spiceinit(run_dir: Path) -> None:
 # runs of one deck shared: FLINDRA_SIM_CACHE names a folder in which each ngspice run leaves its
 # output, keyed by what ngspice reads; a later run of the same deck takes that output instead of
 # running again (tests/conftest.py sets one folder for a test session, flindra/views.py one for
-# a views run). The key: the deck's lines less its title and its comment lines, each file path
-# in it replaced by the file's content (lines less comments; files of the kit by path, size and
-# time), the run folder's own path by a placeholder, and the kit's .spiceinit, the ngspice
-# binary and the environment the run gets. Anything else in a line is in the key as written.
+# a views run). The key: the deck's lines less its title and its comment lines ('*', not '*#'),
+# each file named in it (an absolute path, or a relative name found in the run folder or beside
+# the file naming it) replaced by the file's lines less comments with the files those name in
+# turn (files of the kit by path, size and time), the run folder's own path by a placeholder;
+# and the kit's .spiceinit, the ngspice binary (path, size, time), PDK_ROOT, one thread and
+# every environment variable whose name holds SPICE. Anything else in a line is in the key as
+# written. Outputs kept: the files of the run folder named in the deck that the run wrote.
 
 CACHE_ENV = "FLINDRA_SIM_CACHE"
 _PATH = re.compile(r"""(?<![\w.])(/[^\s"'()=,]+)""")
-_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)\"?", re.I)
+_WRITES = {"wrdata", "write", "wrs2p", "wrnodev", "snsave", "hardcopy", "print", "echo"}
+_WORD = re.compile(r"""(?<![\w./-])([\w.+-]+(?:/[\w.+-]+)*)(?![\w./-])""")
+
+
+def _comment(line: str) -> bool:
+    """A line ngspice skips: '*' first, but not '*#' (a command line in ngspice)."""
+    t = line.lstrip()
+    return t.startswith("*") and not t.startswith("*#")
 
 
 def _file_key(path: Path, cache: dict, run_dir: Path, depth: int = 0) -> str:
@@ -208,26 +218,42 @@ def _file_key(path: Path, cache: dict, run_dir: Path, depth: int = 0) -> str:
     else:
         h = hashlib.sha256()
         for line in path.read_text(errors="replace").splitlines():
-            if not line.lstrip().startswith("*"):
+            if not _comment(line):
                 h.update(_key_line(line, path.parent, run_dir, cache, depth + 1).encode() + b"\n")
         key = f"file:{h.hexdigest()}"
     cache[path] = key
     return key
 
 
+def _listing(folder: Path, cache: dict) -> set:
+    key = ("listing", folder)
+    if key not in cache:
+        cache[key] = set(os.listdir(folder)) if folder.is_dir() else set()
+    return cache[key]
+
+
 def _key_line(line: str, base: Path, run_dir: Path, cache: dict, depth: int = 0) -> str:
     """One line of a deck or included file as the key holds it: every file it names replaced by
-    _file_key, the run folder's path by <RUN>."""
-    m = _INCLUDE.match(line)
-    if m and not m.group(1).startswith("/") and (base / m.group(1)).is_file():
-        line = line.replace(m.group(1), _file_key(base / m.group(1), cache, run_dir, depth))
-
-    def sub(mm):
+    _file_key (an absolute path; a relative name found in the run folder, where ngspice looks
+    first, or else beside the file that names it), the run folder's path by <RUN>."""
+    def absolute(mm):
         p = Path(mm.group(1))
         if p.is_file():
             return _file_key(p, cache, run_dir, depth)
         return mm.group(1).replace(str(run_dir), "<RUN>")
-    return _PATH.sub(sub, line)
+
+    def relative(mm):
+        name = mm.group(1)
+        for folder in (run_dir, base):
+            if "/" in name or name in _listing(folder, cache):
+                if (folder / name).is_file():
+                    return _file_key(folder / name, cache, run_dir, depth)
+        return name
+    line = _PATH.sub(absolute, line)
+    words = line.split()
+    if words and words[0].lower() in _WRITES:                 # names the run writes, not reads
+        return line
+    return _WORD.sub(relative, line)
 
 
 def deck_key(deck: Path) -> str:
@@ -237,13 +263,14 @@ def deck_key(deck: Path) -> str:
     files: dict = {}
     h = hashlib.sha256()
     for line in deck.read_text().splitlines()[1:]:        # ngspice reads line 1 as the title
-        if not line.lstrip().startswith("*"):
+        if not _comment(line):
             h.update(_key_line(line, run_dir, run_dir, files).encode() + b"\n")
     ngspice = Path(tool("ngspice")).resolve()
     st = ngspice.stat()
     h.update(f"{ngspice}:{st.st_size}:{st.st_mtime_ns}".encode())
     h.update(_file_key(kit_spiceinit(), files, run_dir).encode())
-    h.update(f"{pdk_root()}:OMP_NUM_THREADS=1".encode())
+    env = sorted((k, v) for k, v in os.environ.items() if "SPICE" in k.upper())
+    h.update(f"{pdk_root()}:OMP_NUM_THREADS=1:{env}".encode())
     return h.hexdigest()
 
 

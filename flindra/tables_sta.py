@@ -13,9 +13,10 @@ parasitics, no wire load), no derates. Each pin carries an arrival and a slew pe
 fall) and per analysis: the latest arrival and the greatest slew for setup (max), the earliest
 arrival and the least slew for hold (min). A table is looked up as OpenSTA does
 (flindra.liberty.interp: bilinear, linear past the index ends). Arcs:
-- rising_edge (CLK -> Q): launched at 0 from the clock pin, cell_rise for Q rising and
-  cell_fall for Q falling by timing_sense (non_unate: both);
-- combinational: by timing_sense (negative_unate: an input fall makes an output rise);
+- rising_edge (CLK -> Q): launched by the clock's rising edge at 0, cell_rise for Q rising and
+  cell_fall for Q falling, both, whatever the arc's timing_sense (as OpenSTA times it);
+- combinational: by timing_sense, which the arc must give (negative_unate: an input fall makes
+  an output rise; non_unate: either);
 - setup_rising / hold_rising on a data pin: setup slack = period - setup(data edge, data slew,
   clock slew 0) - latest arrival; hold slack = earliest arrival - hold(...);
 - an output port with output delay d: setup slack = period - d - latest arrival, hold slack =
@@ -23,8 +24,9 @@ arrival and the least slew for hold (min). A table is looked up as OpenSTA does
 - min_pulse_width is not a path check and is not timed (OpenSTA's worst slack does not hold it).
 The worst setup slack is the least of the setup slacks, the worst hold slack the least of the
 hold slacks. Anything else (another timing type, an SDC command not listed, a clock net that
-reaches a pin that is not a clock pin, a cell or pin the Liberty lacks, a loop) raises
-CheckError: the second method then cannot decide, and the block does not pass.
+reaches a pin that is not a clock pin, a cell or pin the Liberty lacks, a related_pin of several
+pins, a combinational arc without timing_sense, a connection the netlist reader cannot read, a
+loop) raises CheckError: the second method then cannot decide, and the block does not pass.
 """
 from __future__ import annotations
 
@@ -94,8 +96,11 @@ def read_netlist(path: Path) -> tuple[dict[str, str], dict[str, tuple[str, dict[
     body = _DECL.sub("", m.group(2))
     insts = {}
     for im in _INST.finditer(body):
-        conns = {p: n for p, n in re.findall(r"\.(\w+)\s*\(\s*(\\?[\w\[\]]*)\s*\)", im.group(3)) if n}
-        insts[im.group(2)] = (im.group(1), conns)
+        pairs = re.findall(r"\.(\w+)\s*\(\s*([\w\[\]]*)\s*\)", im.group(3))
+        if len(pairs) != im.group(3).count("."):
+            raise CheckError(f"{path.name}: a connection of {im.group(2)} not read: "
+                             f"{im.group(3).strip()[:120]}")
+        insts[im.group(2)] = (im.group(1), {p: n for p, n in pairs if n})
     rest = _INST.sub("", body).strip()
     if rest:
         raise CheckError(f"{path.name}: unread text in the module: {rest[:80]}")
@@ -129,10 +134,15 @@ def _cell_model(lib, name: str) -> dict:
             if kind not in ("rising_edge", "combinational", "setup_rising", "hold_rising"):
                 raise CheckError(f"{name}/{pname}: timing_type {kind} is not timed by the "
                                  "second method")
-            sense = liberty._str(t["timing_sense"] or "non_unate")
-            if sense not in ("positive_unate", "negative_unate", "non_unate"):
-                raise CheckError(f"{name}/{pname}: timing_sense {sense} not known")
-            arcs.append((liberty._str(t["related_pin"]), pname, kind, sense, t))
+            sense = liberty._str(t["timing_sense"] or "")
+            if kind == "combinational" and sense not in ("positive_unate", "negative_unate",
+                                                         "non_unate"):
+                raise CheckError(f"{name}/{pname}: combinational arc with timing_sense "
+                                 f"{sense or 'missing'}")
+            related = liberty._str(t["related_pin"] or "")
+            if len(related.split()) != 1:
+                raise CheckError(f"{name}/{pname}: related_pin {related!r}: one pin wanted")
+            arcs.append((related, pname, kind, sense, t))
     return {"pins": pins, "arcs": arcs}
 
 

@@ -221,12 +221,14 @@ def main(argv: list[str] | None = None) -> int:
                     help="copy the regenerated views over the committed files")
     args = ap.parse_args(argv)
     from flindra import sim
+    own_cache = None
     if not os.environ.get(sim.CACHE_ENV):
         # identical decks of this run (the setup and hold searches of one point, the transition
-        # search's first row and the table's last) run once (flindra/sim.py)
+        # search's first row and the table's last) run once (flindra/sim.py); the folder is
+        # removed when the run ends
         args.run_dir.mkdir(parents=True, exist_ok=True)
-        os.environ[sim.CACHE_ENV] = str(Path(tempfile.mkdtemp(prefix="simcache.",
-                                                              dir=args.run_dir)).resolve())
+        own_cache = Path(tempfile.mkdtemp(prefix="simcache.", dir=args.run_dir)).resolve()
+        os.environ[sim.CACHE_ENV] = str(own_cache)
     try:
         summary = build(args.run_dir, args.jobs)
         print(json.dumps(summary, indent=1))
@@ -239,6 +241,10 @@ def main(argv: list[str] | None = None) -> int:
     except Miss as exc:
         print(f"MISS (a reference cell failed): {exc}", file=sys.stderr)
         return 1
+    finally:
+        if own_cache is not None:
+            shutil.rmtree(own_cache, ignore_errors=True)
+            os.environ.pop(sim.CACHE_ENV, None)
     return 0
 
 

@@ -4,12 +4,15 @@ deck, and what does not.
 - The same deck in another folder, or with another title or comment lines, takes the first run's
   output and output files (its log says where that run was made); the values are the same.
 - A changed number in any other line, a changed line of an included file (also an include of an
-  include) under the same path, or another ngspice binary make a new key: the deck runs.
-- A failed run is kept as failed: the same deck raises the same error again.
+  include) under the same path, a relative include of an include that the run folder holds
+  (ngspice looks there first), a '*#' line (a command to ngspice), a SPICE variable of the
+  environment, or another ngspice binary make a new key: the deck runs.
+- A failed run is kept as failed: the same deck raises the same error again (a run that stops
+  early, and one that cannot read its include).
 - A garbled cache entry is run again, never read as a result; without FLINDRA_SIM_CACHE every
   deck runs.
 - The setup and hold searches of fl_div23_x1 give equal keys at one MC crossing (the views run's
-  shared runs)."""
+  shared runs): every run of a search measures MC's charge, and two such runs share a key."""
 import os
 import shutil
 
@@ -170,3 +173,74 @@ def test_setup_and_hold_share_a_deck(tmp_path, monkeypatch):
                              0.0186, 0, 1, 27.5e-9, d, s, 5, mc_window=True)
     assert len(decks) == 2 and decks[0].parent != decks[1].parent
     assert sim.deck_key(decks[0]) == sim.deck_key(decks[1])
+
+
+def test_a_relative_include_of_an_include_is_the_run_folders(tmp_path, cache):
+    """sub.spice names inner.spice without a path; ngspice finds it in the run folder first:
+    two run folders with inner.spice files of their own are two keys, two results."""
+    vbs = []
+    for name, r2 in (("a", "1k"), ("b", "3k")):
+        folder = tmp_path / "rel" / name
+        folder.mkdir(parents=True)
+        (folder / "inner.spice").write_text(INNER.format(r=r2))
+        sub = tmp_path / "rel" / "sub.spice"
+        sub.write_text(SUB.format(r="1k", inner="inner.spice"))
+        deck = folder / "deck.spice"
+        deck.write_text(DECK.format(title="", comment="", sub=sub, v="1.2"))
+        vbs.append(_run(deck))
+    assert not vbs[1][1] and vbs[0][0] == pytest.approx(0.6) and vbs[1][0] == pytest.approx(0.9)
+
+
+def test_a_star_hash_line_is_a_command(tmp_path, cache):
+    """ngspice runs '*#' lines: one more of them is another deck."""
+    vb, _ = _run(_write(tmp_path / "h" / "a"))
+    b = _write(tmp_path / "h" / "b")
+    b.write_text(b.read_text().replace(".control\n", "*# alter v1 dc = 1.0\n.control\n"))
+    assert sim.deck_key(b) != sim.deck_key(tmp_path / "h" / "a" / "deck.spice")
+
+
+def test_a_spice_variable_of_the_environment_is_in_the_key(tmp_path, cache, monkeypatch):
+    a = _write(tmp_path / "e" / "a")
+    key = sim.deck_key(a)
+    monkeypatch.setenv("NGSPICE_MEAS_PRECISION", "12")
+    assert sim.deck_key(a) != key
+
+
+def test_a_failed_exit_fails_again(tmp_path, cache):
+    """A deck ngspice cannot read (an include that is not there) fails the same way on its
+    second run, taken from the first."""
+    msgs = []
+    for name in ("a", "b"):
+        deck = _write(tmp_path / "x" / name)
+        deck.write_text(deck.read_text().replace(f'.include "{tmp_path / "x" / "sub.spice"}"',
+                                                 '.include "/nonexistent/nokit.spice"'))
+        with pytest.raises(CheckError) as exc:
+            sim.run_ngspice(deck)
+        msgs.append(str(exc.value).split(" (log")[0].replace(str(tmp_path / "x" / name), ""))
+    assert msgs[0] == msgs[1]
+    assert "the output of the same deck run in" in (tmp_path / "x" / "b" / "deck.log").read_text()
+
+
+def test_every_search_run_measures_mc_charge(tmp_path, monkeypatch):
+    """constraint_search asks every run of a setup and of a hold search for MC's charge (so
+    their decks are alike: test_setup_and_hold_share_a_deck); a search that asked only its
+    first run would not share."""
+    from flindra import charz_div23 as C
+    from flindra import charz_seq
+    asked = []
+
+    def fake(netlist, cell, corner, run_dir, stem, clk_tr, mc_tr, old, new, t_cross, d, s, e,
+             mc_window=False):
+        if t_cross is not None:
+            asked.append(mc_window)
+        t_e = 27.5e-9
+        level = old if t_cross is None else (new if t_cross < t_e else old)
+        return {"e": 5, "level": level, "why": "", "rises": [t_e] * 8, "t_cross": t_cross,
+                "q_mc": 0.0 if mc_window else None}
+
+    monkeypatch.setattr(C, "constraint_run", fake)
+    d, s = C.settings(), charz_seq.settings()
+    for kind in ("setup", "hold"):
+        C.constraint_search(tmp_path / "n.spice", "fl_div23_x1", "tt", tmp_path / kind, kind,
+                            "rise", 0.0186, 0.0186, d, s)
+    assert len(asked) == 2 * (2 + d["steps"]) and all(asked)

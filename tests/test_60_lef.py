@@ -500,3 +500,15 @@ def test_a_pin_on_a_passthrough_track_only_has_none():
     m, p = _macro((d - 0.06, 1.0, d + 0.06, 2.0), [])
     p.ports = []
     assert lef.via_site(m, p, DBU) is None
+
+
+def test_a_track_under_other_metal2_has_none():
+    """Metal2 of the macro on the one track that reaches the pin (not a pass-through): no via
+    site while it lies M2.b or nearer to the Via1's pad; one when it keeps M2.b."""
+    pad = (L.rule("V1_a") // 2 + L.rule("Mn_c")) * DBU
+    gap = L.rule("Mn_b") * DBU
+    pin = (1.10, 1.0, 1.30, 2.0)
+    for left, ok in ((1.20 + pad + gap, True), (1.20 + pad + gap - STEP, False)):
+        m, p = _macro(pin)
+        m.obs.append(lef.Rect("Metal2", left, 0.0, left + 0.2, 3.78))
+        assert (lef.via_site(m, p, DBU) is not None) is ok, left

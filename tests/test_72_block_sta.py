@@ -12,9 +12,11 @@
   instances in both orders: the same worst setup and hold slack at both corners.
 - Unequal inputs in both orders: two output paths of different CLK->Q delays; worst setup is the
   period less the greater delay, worst hold the lesser delay, whichever instance comes first.
+- Input and output delays other than 0, of each sign, on two wirings: both methods agree.
 - The agreement limit (block.sta_agree_ns) just past and just inside, at each corner and kind
   alone; garbled inputs (an SDC line not read, a Liberty cut short, a cell the Liberty lacks, an
-  unknown timing type, a clock on a data pin) are errors."""
+  unknown timing type, a related_pin of two pins, a combinational arc without timing_sense, an
+  escaped net name, a clock on a data pin) are errors."""
 import re
 
 import pytest
@@ -231,3 +233,44 @@ def test_nothing_constrained_is_an_error(tmp_path):
     v = _netlist(tmp_path / "none.v", ["fl_schm_inv_x1 u_inv (.A(), .Y(q_inv));"])
     with pytest.raises(CheckError, match="no constrained path"):
         tables_sta.worst_slacks(v, LIBS["tt"], SDC)
+
+
+@pytest.mark.parametrize("delays", [(0.3, 0.2), (-0.1, -0.15)])
+@pytest.mark.parametrize("wiring", ["pre_into_schmitt", "mc_through_schmitt"])
+def test_agree_with_input_and_output_delays(wiring, delays, tmp_path, monkeypatch):
+    """An SDC whose input and output delays are not 0 (each sign): the input delay starts the
+    mc paths, the output delay takes from setup and adds to hold; both methods agree."""
+    din, dout = delays
+    sdc = tmp_path / "d.sdc"
+    sdc.write_text((REPO / B["sdc_file"]).read_text()
+                   .replace("set_input_delay 0.0", f"set_input_delay {din}")
+                   .replace("set_output_delay 0.0", f"set_output_delay {dout}"))
+    ours_sdc = tables_sta.read_block_sdc(sdc)
+    assert set(ours_sdc["input_delay_ns"].values()) == {din}
+    real = block.settings()
+    monkeypatch.setattr(block, "settings", lambda: {**real, "sdc_file": sdc})
+    v = _netlist(tmp_path / f"{wiring}.v", WIRINGS[wiring])
+    for corner in CORNERS:
+        ours = tables_sta.worst_slacks(v, LIBS[corner], ours_sdc)
+        zero = tables_sta.worst_slacks(v, LIBS[corner], SDC)
+        assert ours != zero
+        theirs = _opensta(tmp_path, monkeypatch, v, corner, len(WIRINGS[wiring]))
+        for kind in ("max", "min"):
+            assert abs(ours[kind] - theirs[kind]) <= B["sta_agree_ns"], (corner, kind, ours, theirs)
+
+
+def test_unread_liberty_and_netlist_forms_are_errors(tmp_path):
+    v = FIX / "fl_block_3bc1cc7.v"
+    text = LIBS["tt"].read_text()
+    multi = tmp_path / "multi.lib"
+    multi.write_text(text.replace('related_pin : "A";', 'related_pin : "A B";', 1))
+    with pytest.raises(CheckError, match="one pin wanted"):
+        tables_sta.worst_slacks(v, multi, SDC)
+    nosense = tmp_path / "nosense.lib"
+    nosense.write_text(text.replace("timing_sense : negative_unate;", "", 1))
+    with pytest.raises(CheckError, match="timing_sense missing"):
+        tables_sta.worst_slacks(v, nosense, SDC)
+    escaped = tmp_path / "escaped.v"
+    escaped.write_text(v.read_text().replace(".Y(q_inv)", ".Y(\\q.inv )"))
+    with pytest.raises(CheckError, match="not read"):
+        tables_sta.worst_slacks(escaped, LIBS["tt"], SDC)
