@@ -91,8 +91,8 @@ def arc_spec(cell: str) -> dict:
 def bench_spec() -> dict:
     try:
         b = _views_liberty()["bench"]
-        out = {k: float(b[k]) for k in ("lead_ns", "settle_ns", "step_ps", "reltol", "settle_frac",
-                                        "leak_rshunt_ohm")}
+        out = {k: float(b[k]) for k in ("lead_ns", "settle_ns", "step_ps", "tmax_ps", "reltol",
+                                        "trtol", "settle_frac", "leak_rshunt_ohm")}
         out["cap_point"] = tuple(int(x) for x in b["cap_point"])
         out["internal_power"] = str(_views_liberty()["internal_power"])
     except (KeyError, TypeError, ValueError) as exc:
@@ -174,7 +174,7 @@ def _common(netlist: Path, cell: str, corner: str, arc: dict) -> tuple[dict, lis
     b = bench_spec()
     values = {"cell": cell, "corner": corner, "netlist": str(netlist), "section": c["section"],
               "corner_lib": c["corner_lib"], "vdd": _fmt(c["vdd"]), "temp_c": _fmt(c["temp_c"]),
-              "rshunt": _fmt(sim.RSHUNT_OHM), "reltol": _fmt(b["reltol"]),
+              "rshunt": _fmt(sim.RSHUNT_OHM), "reltol": _fmt(b["reltol"]), "trtol": _fmt(b["trtol"]),
               "input": arc["input"], "output": arc["output"]}
     return values, sub.ports
 
@@ -204,7 +204,7 @@ def render_row(netlist: Path, cell: str, corner: str, transition_ns: float, load
     values.update(
         transition_ns=_fmt(transition_ns), ramp_ns=_fmt(t["ramp"]),
         t1=_fmt(t["t1"]), t1r=_fmt(t["t1r"]), t2=_fmt(t["t2"]), t2r=_fmt(t["t2r"]),
-        tend=_fmt(t["tend"]), tstop=_fmt(t["tstop"]), tstep=_fmt(b["step_ps"]), v_before="0", v_after=values["vdd"],
+        tend=_fmt(t["tend"]), tstop=_fmt(t["tstop"]), tstep=_fmt(b["step_ps"]), tmax=_fmt(b["tmax_ps"]), v_before="0", v_after=values["vdd"],
         half=_fmt(vdd / 2), loads=[_fmt(x) for x in loads],
         dut_nodes=[_dut_nodes(ports, cell, arc, k) for k in range(len(loads))],
         in1="RISE", in2="FALL", out1="FALL" if neg else "RISE", out2="RISE" if neg else "FALL",
@@ -382,8 +382,9 @@ def record(cell: str, corner: str, netlist: Path, gds: Path | None, run_dir: Pat
     lim = pin_limits()
     comments = [COMMENT[arc["sense"]].format(i=arc["input"], o=arc["output"])]
     comments += [str(x) for x in arc.get("comments", [])]
-    comments.append(f"characterised by flindra/charz.py: ngspice, {b['step_ps']:g} ps steps, "
-                    f"reltol {b['reltol']:g}; input ramps 0-100 % in transition/0.6")
+    comments.append(f"characterised by flindra/charz.py: ngspice, steps of at most "
+                    f"{b['tmax_ps']:g} ps, reltol {b['reltol']:g}, trtol {b['trtol']:g}; input "
+                    "ramps 0-100 % in transition/0.6")
     rec = {
         "name": cell,
         "area": liberty_area(cell, gds),

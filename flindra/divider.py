@@ -51,7 +51,7 @@ WAVE_COLUMNS = ("time", "v(clk)", "v(q)", "i(vvdd)")
 WAVE_KEYS = {"v(clk)": "clk", "v(mc)": "mc", "v(q)": "q", "i(vvdd)": "i_vdd"}
 RESULT_KEYS = ("q_vdd", "vdd_applied")
 BENCH_KEYS = ("clk_edge_ps", "load_ff", "settle_cycles", "measure_cycles", "rail_margin",
-              "sample_phase", "points_per_period", "fmax_search", "f_low_hz", "energy_f_ghz",
+              "sample_phase", "points_per_period", "tmax_points_per_period", "trtol", "fmax_search", "f_low_hz", "energy_f_ghz",
               "energy_corner", "energy_agree_rel", "clock_tolerance")
 # model bench resolution: one CLK period is this many Verilog time units
 TB_STEPS = 1000
@@ -74,6 +74,7 @@ def bench_settings(lab: str = "lab3") -> dict:
             "settle_cycles": int(b["settle_cycles"]), "measure_cycles": int(b["measure_cycles"]),
             "rail_margin": float(b["rail_margin"]), "sample_phase": float(b["sample_phase"]),
             "points_per_period": int(b["points_per_period"]),
+            "tmax_points_per_period": int(b["tmax_points_per_period"]), "trtol": float(b["trtol"]),
             "f_lo_hz": float(fs["f_lo_ghz"]) * 1e9, "f_hi_hz": float(fs["f_hi_ghz"]) * 1e9,
             "steps": int(fs["steps"]), "f_low_hz": float(b["f_low_hz"]),
             "energy_f_hz": float(b["energy_f_ghz"]) * 1e9, "energy_corner": str(b["energy_corner"]),
@@ -84,6 +85,7 @@ def bench_settings(lab: str = "lab3") -> dict:
         raise CheckError(f"spec.yaml labs.{lab}.bench incomplete: {exc}") from exc
     bad = [k for k, v in s.items() if isinstance(v, float) and not math.isfinite(v)]
     if bad or s["settle_cycles"] < 1 or s["measure_cycles"] < 3 or s["points_per_period"] < 20 \
+            or not 20 <= s["tmax_points_per_period"] <= s["points_per_period"] or s["trtol"] <= 0 \
             or not 0 < s["rail_margin"] < 0.5 or not 0 < s["sample_phase"] < 1 \
             or not 0 < s["f_lo_hz"] < s["f_hi_hz"] or s["steps"] < 1 or s["clk_edge_ps"] <= 0 \
             or s["load_ff"] < 0 or s["f_low_hz"] <= 0 or s["energy_f_hz"] <= 0:
@@ -115,7 +117,10 @@ def timing(f_hz: float, b: dict) -> dict:
             # energy window: the same number of whole periods, from the middle of a low phase
             # (quiet) to the middle of a low phase, so no switching edge straddles a boundary
             "e_from": b["settle_cycles"] * period, "e_to": n * period,
-            "tstep": period / b["points_per_period"]}
+            # the print step, and the largest step ngspice takes (its truncation-error control,
+            # trtol, sets the step below it)
+            "tstep": period / b["points_per_period"],
+            "tmax": period / b["tmax_points_per_period"]}
 
 
 # --------------------------------------------------------------------------------------------
@@ -220,6 +225,7 @@ def render(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path,
         "f_hz": f(f_hz), "edge_ps": f(b["clk_edge_ps"]), "load_ff": f(b["load_ff"]),
         "settle_cycles": b["settle_cycles"], "measure_cycles": b["measure_cycles"],
         "points_per_period": b["points_per_period"],
+        "tmax_points_per_period": b["tmax_points_per_period"], "trtol": f(b["trtol"]),
         "rshunt": f(sim.RSHUNT_OHM if rshunt is None else rshunt),
         "wave": wave.name, **{k: f(v) for k, v in tm.items()},
     }
@@ -229,7 +235,8 @@ def render(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path,
 def read_wave(path: Path, tstop: float, tstep: float,
               columns: tuple = WAVE_COLUMNS) -> dict[str, np.ndarray]:
     """The wrdata file: header with the vector names, then rows of numbers. CheckError if it is
-    missing, garbled, holds NaN, or stops before tstop (a truncated run). columns: the header
+    missing, garbled, holds NaN, stops before tstop (a truncated run) or has a step above tstep
+    (the bench's largest step, timing()["tmax"]). columns: the header
     the bench writes (lab 3's unless given; flindra/prescaler.py adds v(mc)); each vector is
     returned under WAVE_KEYS of its name."""
     if not path.is_file():
@@ -256,7 +263,7 @@ def read_wave(path: Path, tstop: float, tstep: float,
                          f"whole run 0 .. {tstop:.6g} s (truncated)")
     if np.max(np.diff(t)) > tstep * (1 + 1e-6):
         raise CheckError(f"waveform {path.name}: a time step of {np.max(np.diff(t)):.4g} s, "
-                         f"above the fixed step {tstep:.4g} s")
+                         f"above the largest step {tstep:.4g} s")
     return {"t": t, **{WAVE_KEYS[c]: data[:, i] for i, c in enumerate(columns) if i > 0}}
 
 
@@ -437,7 +444,7 @@ def run(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path, lab: 
     temps = sim._applied_temps(out)
     if temps != {c["temp_c"]}:
         raise CheckError(f"{where}: analysis temperature(s) {sorted(temps)} C, spec {c['temp_c']} C")
-    w = read_wave(wave, tm["tstop"], tm["tstep"])
+    w = read_wave(wave, tm["tstop"], tm["tmax"])
     check_clock(w["t"], w["clk"], vdd, tm, b, where)
     if models is None:
         models = model_sequences(run_dir, lab)

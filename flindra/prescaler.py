@@ -199,6 +199,7 @@ def render(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path, la
         "temp_c": f(c["temp_c"]), "f_hz": f(f_hz), "edge_ps": f(b["clk_edge_ps"]),
         "load_ff": f(b["load_ff"]), "settle_cycles": b["settle_cycles"],
         "measure_cycles": b["measure_cycles"], "points_per_period": b["points_per_period"],
+        "tmax_points_per_period": b["tmax_points_per_period"], "trtol": f(b["trtol"]),
         "rshunt": f(sim.RSHUNT_OHM if rshunt is None else rshunt),
         "mc_text": describe_mc(s), "mc_pwl": mc_pwl(s, c["vdd"], tm),
         "wave": wave.name, **{k: f(v) for k, v in tm.items()},
@@ -253,7 +254,7 @@ def run(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path, lab: 
     temps = sim._applied_temps(out)
     if temps != {c["temp_c"]}:
         raise CheckError(f"{where}: analysis temperature(s) {sorted(temps)} C, spec {c['temp_c']} C")
-    w = divider.read_wave(wave, tm["tstop"], tm["tstep"], WAVE_COLUMNS)
+    w = divider.read_wave(wave, tm["tstop"], tm["tmax"], WAVE_COLUMNS)
     divider.check_clock(w["t"], w["clk"], vdd, tm, b, where)
     check_mc(w["t"], w["mc"], vdd, s, tm, b, where)
     if models is None:

@@ -420,8 +420,62 @@ def test_the_real_run_divides_and_applies_the_spec(real):
 
 
 def test_read_wave_reads_the_real_file(real):
-    w = dv.read_wave(real["wave"], real["tm"]["tstop"], real["tm"]["tstep"])
+    w = dv.read_wave(real["wave"], real["tm"]["tstop"], real["tm"]["tmax"])
     assert set(w) == {"t", "clk", "q", "i_vdd"} and len(w["t"]) == real["result"]["points"]
+
+
+def test_the_real_run_takes_the_spec_step_control(real):
+    """The deck asks ngspice for the spec's largest step and trtol, and the run keeps to it."""
+    deck, tm = real["deck"].read_text(), real["tm"]
+    assert B["tmax_points_per_period"] == 100 and B["points_per_period"] == 200
+    assert tm["tmax"] == pytest.approx(tm["period"] / B["tmax_points_per_period"], rel=1e-12)
+    assert re.search(rf"^\.tran \S+ \S+ 0 {tm['tmax']:g}$", deck, re.M), deck
+    assert re.search(rf"^\.options rshunt=\S+ trtol={B['trtol']:g}$", deck, re.M)
+    t = dv.read_wave(real["wave"], tm["tstop"], tm["tmax"])["t"]
+    assert np.max(np.diff(t)) <= tm["tmax"] * (1 + 1e-6)
+
+
+def _even_wave(path: Path, tstop: float, step: float, gap: float | None = None) -> Path:
+    """A wrdata file of lab 3's columns on an even step, one step of `gap` in the middle."""
+    t = list(np.arange(0.0, tstop, step)) + [tstop]
+    if gap is not None:
+        k = len(t) // 2
+        t = t[:k + 1] + [x - t[k + 1] + t[k] + gap for x in t[k + 1:]]
+        t[-1] = max(t[-1], tstop)
+    rows = [" ".join(dv.WAVE_COLUMNS)] + [f"{x:.15e} 0.0 0.0 0.0" for x in t]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("factor, ok", [(1.0, True), (1.0 + 1e-5, False), (2.0, False)])
+def test_read_wave_step_limit_each_side(tmp_path, factor, ok):
+    """A step at the largest step reads; one just past it (or twice it) is refused."""
+    tm = dv.timing(B["f_lo_hz"], B)
+    wave = _even_wave(tmp_path / "w.dat", tm["tstop"], tm["tmax"] / 2, gap=tm["tmax"] * factor)
+    if ok:
+        assert len(dv.read_wave(wave, tm["tstop"], tm["tmax"])["t"]) > 100
+    else:
+        with pytest.raises(CheckError, match="above the largest step"):
+            dv.read_wave(wave, tm["tstop"], tm["tmax"])
+
+
+@pytest.mark.parametrize("key, value", [("tmax_points_per_period", None),
+                                        ("tmax_points_per_period", 10),
+                                        ("tmax_points_per_period", 400), ("trtol", 0),
+                                        ("trtol", None)])
+def test_bench_step_settings_missing_or_out_of_range(monkeypatch, key, value):
+    """The step settings are read and held to their range: missing, below 20 points, above the
+    .tran step argument's points, or a trtol not above 0 are refused."""
+    import copy
+    from flindra import config
+    sp = copy.deepcopy(config.spec())
+    if value is None:
+        del sp["labs"]["lab3"]["bench"][key]
+    else:
+        sp["labs"]["lab3"]["bench"][key] = value
+    monkeypatch.setattr(dv, "spec", lambda: sp)
+    with pytest.raises(CheckError, match="labs.lab3.bench"):
+        dv.bench_settings("lab3")
 
 
 @pytest.mark.parametrize("damage", ["cut_rows", "cut_bytes", "text_line", "nan_line",
@@ -448,7 +502,7 @@ def test_read_wave_refuses_a_damaged_waveform(real, tmp_path, damage):
     if damage in ("text_line", "nan_line", "short_row", "header"):
         bad.write_text("\n".join(lines) + "\n")
     with pytest.raises(CheckError):
-        dv.read_wave(bad, real["tm"]["tstop"], real["tm"]["tstep"])
+        dv.read_wave(bad, real["tm"]["tstop"], real["tm"]["tmax"])
 
 
 @pytest.fixture

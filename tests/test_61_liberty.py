@@ -471,3 +471,25 @@ def test_two_ff_groups_and_constraint_tables(tmp_path):
     bad = dict(rec, ff=[rec["ff"][0], {"names": ["IQ2"], "clocked_on": "CLK"}])
     with pytest.raises(CheckError):
         write(tmp_path, [bad], "bad.lib")
+
+
+def test_arc_deck_takes_the_spec_step_control(tmp_path):
+    """The arc bench asks ngspice for the spec's largest step, reltol and trtol (the kit inv_1
+    rendered; spec.yaml views.liberty.bench), and its Liberty comment says so."""
+    b = charz.bench_spec()
+    assert (b["tmax_ps"], b["trtol"], b["reltol"], b["step_ps"]) == (50.0, 0.005, 1e-4, 1.0)
+    deck = charz.render_row(charz.kit_netlist(), "sg13g2_inv_1", CORNER, 0.0186, [0.001, 0.3],
+                            tmp_path / "row").read_text()
+    import re
+    assert re.search(r"^\.tran 1p \S+n 0 50p$", deck, re.M), deck
+    assert re.search(r"^\.options rshunt=\S+ reltol=0\.0001 trtol=0\.005$", deck, re.M)
+
+
+@pytest.mark.parametrize("key", ["tmax_ps", "trtol"])
+def test_arc_bench_step_setting_missing(monkeypatch, key):
+    """Without its largest step or trtol the arc bench cannot be written: CheckError."""
+    views = copy.deepcopy(charz._views_liberty())
+    del views["bench"][key]
+    monkeypatch.setattr(charz, "_views_liberty", lambda: views)
+    with pytest.raises(CheckError, match="views.liberty.bench"):
+        charz.bench_spec()

@@ -479,7 +479,7 @@ def _planted_dat(path, tm, damage=None):
 def test_read_wave_with_mc_refuses_a_damaged_waveform(tmp_path, damage):
     tm = dv.timing(1e9, B)
     good = _planted_dat(tmp_path / "good.dat", tm)
-    w = dv.read_wave(good, tm["tstop"], tm["tstep"], ps.WAVE_COLUMNS)
+    w = dv.read_wave(good, tm["tstop"], tm["tmax"], ps.WAVE_COLUMNS)
     assert list(w) == ["t", "clk", "mc", "q", "i_vdd"]
     if damage == "cut_bytes":
         bad = truncated_copy(good, tmp_path / "bad.dat")
@@ -488,7 +488,7 @@ def test_read_wave_with_mc_refuses_a_damaged_waveform(tmp_path, damage):
     else:
         bad = _planted_dat(tmp_path / "bad.dat", tm, damage)
     with pytest.raises(CheckError):
-        dv.read_wave(bad, tm["tstop"], tm["tstep"], ps.WAVE_COLUMNS)
+        dv.read_wave(bad, tm["tstop"], tm["tmax"], ps.WAVE_COLUMNS)
 
 
 # --------------------------------------------------------------------------------------------

@@ -294,7 +294,9 @@ from the DC solution, so the first periods are left to settle; then the bench me
 | measured: CLK periods judged | 16 | periods | `labs.lab3.bench.measure_cycles` |
 | rail margin: Q must come this close to each rail, as a fraction of VDD | 0.10 | × VDD | `labs.lab3.bench.rail_margin` |
 | sample phase: Q is sampled this far into each CLK period | 0.90 | period | `labs.lab3.bench.sample_phase` |
-| time step: the CLK period divided by | 200 | steps | `labs.lab3.bench.points_per_period` |
+| time step: ngspice's own control, at most the CLK period divided by | 100 | steps | `labs.lab3.bench.tmax_points_per_period` |
+| time-step tolerance: ngspice's trtol | 1.00 |  | `labs.lab3.bench.trtol` |
+| .tran step argument: the CLK period divided by | 200 | steps | `labs.lab3.bench.points_per_period` |
 
 The load stands for a second divider clocked by Q; the edge is what a clock buffer of the kit
 gives such a load (the comments beside these values in `spec.yaml` give the figures they rest

@@ -351,7 +351,9 @@ solution, so the first periods are left to settle; then the bench measures.
 | measured: CLK periods judged, whole Q periods of either modulus | 24 | periods | `labs.lab4.bench.measure_cycles` |
 | rail margin: Q must come this close to each rail, as a fraction of VDD | 0.10 | × VDD | `labs.lab4.bench.rail_margin` |
 | sample phase: Q is sampled this far into each CLK period | 0.90 | period | `labs.lab4.bench.sample_phase` |
-| time step: the CLK period divided by | 200 | steps | `labs.lab4.bench.points_per_period` |
+| time step: ngspice's own control, at most the CLK period divided by | 100 | steps | `labs.lab4.bench.tmax_points_per_period` |
+| time-step tolerance: ngspice's trtol | 1.00 |  | `labs.lab4.bench.trtol` |
+| .tran step argument: the CLK period divided by | 200 | steps | `labs.lab4.bench.points_per_period` |
 
 The load and the edge are those of `lab3` (the comments beside these values in `spec.yaml` give the
 figures they rest on), so the two labs' fmax figures share a bench. The same edge at every
