@@ -187,7 +187,7 @@ def prescaler_wave(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: 
     _plotted_run_divides(r, cell, f_hz)
     b = prescaler.settings("lab4")
     tm = divider.timing(f_hz, b)
-    w = divider.read_wave(Path(r["deck"]).with_suffix(".dat"), tm["tstop"], tm["tmax"],
+    w = divider.read_wave(Path(r["deck"]).with_suffix(".dat"), tm["tstop"], tm["tstep"],
                           prescaler.WAVE_COLUMNS)
     t_switch = prescaler.switch_time(prescaler.schedule((1, 0), b), tm)
     return {"t": w["t"], "clk": w["clk"], "q": w["q"], "mc": w["mc"], "divides": r["divides"],
@@ -211,7 +211,7 @@ def divider_wave(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Pa
     _plotted_run_divides(r, cell, f_hz)
     b = divider.bench_settings()
     tm = divider.timing(f_hz, b)
-    w = divider.read_wave(Path(r["deck"]).with_suffix(".dat"), tm["tstop"], tm["tmax"])
+    w = divider.read_wave(Path(r["deck"]).with_suffix(".dat"), tm["tstop"], tm["tstep"])
     return {"t": w["t"], "clk": w["clk"], "q": w["q"], "divides": r["divides"], "f_hz": f_hz,
             "t_from": tm["t_from"], "period": tm["period"]}
 

@@ -51,7 +51,7 @@ WAVE_COLUMNS = ("time", "v(clk)", "v(q)", "i(vvdd)")
 WAVE_KEYS = {"v(clk)": "clk", "v(mc)": "mc", "v(q)": "q", "i(vvdd)": "i_vdd"}
 RESULT_KEYS = ("q_vdd", "vdd_applied")
 BENCH_KEYS = ("clk_edge_ps", "load_ff", "settle_cycles", "measure_cycles", "rail_margin",
-              "sample_phase", "points_per_period", "tmax_points_per_period", "trtol", "fmax_search", "f_low_hz", "energy_f_ghz",
+              "sample_phase", "points_per_period", "fmax_search", "f_low_hz", "energy_f_ghz",
               "energy_corner", "energy_agree_rel", "clock_tolerance")
 # model bench resolution: one CLK period is this many Verilog time units
 TB_STEPS = 1000
@@ -74,9 +74,10 @@ def bench_settings(lab: str = "lab3") -> dict:
             "settle_cycles": int(b["settle_cycles"]), "measure_cycles": int(b["measure_cycles"]),
             "rail_margin": float(b["rail_margin"]), "sample_phase": float(b["sample_phase"]),
             "points_per_period": int(b["points_per_period"]),
-            "tmax_points_per_period": int(b["tmax_points_per_period"]), "trtol": float(b["trtol"]),
             "f_lo_hz": float(fs["f_lo_ghz"]) * 1e9, "f_hi_hz": float(fs["f_hi_ghz"]) * 1e9,
             "steps": int(fs["steps"]), "f_low_hz": float(b["f_low_hz"]),
+            "search_tmax_points": int(fs["tmax_points_per_period"]),
+            "search_trtol": float(fs["trtol"]),
             "energy_f_hz": float(b["energy_f_ghz"]) * 1e9, "energy_corner": str(b["energy_corner"]),
             "energy_agree_rel": float(b["energy_agree_rel"]),
             "clock_tolerance": float(b["clock_tolerance"]),
@@ -85,7 +86,8 @@ def bench_settings(lab: str = "lab3") -> dict:
         raise CheckError(f"spec.yaml labs.{lab}.bench incomplete: {exc}") from exc
     bad = [k for k, v in s.items() if isinstance(v, float) and not math.isfinite(v)]
     if bad or s["settle_cycles"] < 1 or s["measure_cycles"] < 3 or s["points_per_period"] < 20 \
-            or not 20 <= s["tmax_points_per_period"] <= s["points_per_period"] or s["trtol"] <= 0 \
+            or not 20 <= s["search_tmax_points"] <= s["points_per_period"] \
+            or not s["search_trtol"] > 0 \
             or not 0 < s["rail_margin"] < 0.5 or not 0 < s["sample_phase"] < 1 \
             or not 0 < s["f_lo_hz"] < s["f_hi_hz"] or s["steps"] < 1 or s["clk_edge_ps"] <= 0 \
             or s["load_ff"] < 0 or s["f_low_hz"] <= 0 or s["energy_f_hz"] <= 0:
@@ -100,8 +102,10 @@ def lab_cell(lab: str = "lab3") -> str:
         raise CheckError(f"spec.yaml labs.{lab}.cell missing: {exc}") from exc
 
 
-def timing(f_hz: float, b: dict) -> dict:
-    """Times of the stimulus at f_hz (s): first rising edge (VDD/2) at a quarter period."""
+def timing(f_hz: float, b: dict, search: bool = False) -> dict:
+    """Times of the stimulus at f_hz (s): first rising edge (VDD/2) at a quarter period. tstep:
+    the .tran step; tmax: the largest step, tstep itself (a fixed step) unless `search`, where
+    it is the fmax search's (fmax_search tmax_points_per_period, with its trtol)."""
     if not (math.isfinite(f_hz) and f_hz > 0):
         raise CheckError(f"clock frequency {f_hz!r} Hz is not a positive number")
     period = 1.0 / f_hz
@@ -117,10 +121,8 @@ def timing(f_hz: float, b: dict) -> dict:
             # energy window: the same number of whole periods, from the middle of a low phase
             # (quiet) to the middle of a low phase, so no switching edge straddles a boundary
             "e_from": b["settle_cycles"] * period, "e_to": n * period,
-            # the print step, and the largest step ngspice takes (its truncation-error control,
-            # trtol, sets the step below it)
             "tstep": period / b["points_per_period"],
-            "tmax": period / b["tmax_points_per_period"]}
+            "tmax": period / (b["search_tmax_points"] if search else b["points_per_period"])}
 
 
 # --------------------------------------------------------------------------------------------
@@ -206,7 +208,8 @@ def _ftag(f_hz: float) -> str:
 
 
 def render(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path,
-           lab: str = "lab3", rshunt: float | None = None) -> tuple[Path, Path]:
+           lab: str = "lab3", rshunt: float | None = None,
+           search: bool = False) -> tuple[Path, Path]:
     """Write the bench deck into run_dir; return (deck, waveform path it will write). rshunt:
     the shunt from every node (ohm), sim.RSHUNT_OHM unless given."""
     netlist = Path(netlist).resolve()
@@ -214,7 +217,7 @@ def render(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path,
     pex.check_bodies(sub)
     c = sim.corner_settings(corner)
     b = bench_settings(lab)
-    tm = timing(f_hz, b)
+    tm = timing(f_hz, b, search)
     stem = f"{cell}_{corner}_div2_{_ftag(f_hz)}"
     wave = run_dir / f"{stem}.dat"
     f = sim._fmt
@@ -225,7 +228,8 @@ def render(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path,
         "f_hz": f(f_hz), "edge_ps": f(b["clk_edge_ps"]), "load_ff": f(b["load_ff"]),
         "settle_cycles": b["settle_cycles"], "measure_cycles": b["measure_cycles"],
         "points_per_period": b["points_per_period"],
-        "tmax_points_per_period": b["tmax_points_per_period"], "trtol": f(b["trtol"]),
+        "tmax_points_per_period": b["search_tmax_points"] if search else b["points_per_period"],
+        "trtol": f(b["search_trtol"]) if search else None,
         "rshunt": f(sim.RSHUNT_OHM if rshunt is None else rshunt),
         "wave": wave.name, **{k: f(v) for k, v in tm.items()},
     }
@@ -236,7 +240,7 @@ def read_wave(path: Path, tstop: float, tstep: float,
               columns: tuple = WAVE_COLUMNS) -> dict[str, np.ndarray]:
     """The wrdata file: header with the vector names, then rows of numbers. CheckError if it is
     missing, garbled, holds NaN, stops before tstop (a truncated run) or has a step above tstep
-    (the bench's largest step, timing()["tmax"]). columns: the header
+    (the run's largest step, timing()["tmax"]). columns: the header
     the bench writes (lab 3's unless given; flindra/prescaler.py adds v(mc)); each vector is
     returned under WAVE_KEYS of its name."""
     if not path.is_file():
@@ -423,19 +427,19 @@ def model_sequences(run_dir: Path, lab: str = "lab3") -> dict[int, list[int]]:
 # one run, and what is built on it
 
 def run(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path, lab: str = "lab3",
-        models: dict | None = None, rshunt: float | None = None) -> dict:
+        models: dict | None = None, rshunt: float | None = None, search: bool = False) -> dict:
     """One transient of `cell` at CLK = f_hz: the measured values and the division verdict.
     models: the Verilog model's sequences (model_sequences) if already at hand; rshunt: as
-    render()."""
+    render(); search: a run of the fmax search (its step control, timing())."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    deck, wave = render(netlist, cell, corner, f_hz, run_dir, lab, rshunt)
+    deck, wave = render(netlist, cell, corner, f_hz, run_dir, lab, rshunt, search)
     for old in (wave, deck.with_suffix(".log"), deck.with_suffix(".json")):
         old.unlink(missing_ok=True)
     out = sim.run_ngspice(deck)
     c = sim.corner_settings(corner)
     b = bench_settings(lab)
-    tm = timing(f_hz, b)
+    tm = timing(f_hz, b, search)
     where = deck.name
     r = sim.parse_results(out, RESULT_KEYS, where)
     vdd = c["vdd"]
@@ -480,16 +484,16 @@ def fmax(netlist: Path, cell: str, corner: str, run_dir: Path | None = None,
     spec.yaml fmax_search, a fixed number of steps: f_hz is the highest frequency found to
     divide (the search's lower bound). Miss if it does not divide at f_lo; CheckError if it
     still divides at f_hi (the range is too low to decide). run_one(f_hz, run_dir) -> dict with
-    "divides" and "reason": one transient (this module's run with the lab cell's model
-    sequences unless given; flindra/prescaler.py passes its own); what: the division in the
-    Miss's words."""
+    "divides" and "reason": one transient (unless given, this module's run with the lab cell's
+    model sequences and the fmax search's step control); what: the division in the Miss's
+    words."""
     run_dir = _run_dir(run_dir, cell, corner, "fmax")
     b = bench_settings(lab)
     if run_one is None:
         models = model_sequences(run_dir, lab)
 
         def run_one(f: float, where: Path) -> dict:
-            return run(netlist, cell, corner, f, where, lab, models)
+            return run(netlist, cell, corner, f, where, lab, models, search=True)
     steps = []
 
     def divides(f: float) -> bool:

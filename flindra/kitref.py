@@ -416,7 +416,7 @@ def leakage_cases(netlist: Path, cell: str, corner: str, run_dir: Path, lab: str
     that need not toggle on every edge, e.g. a 2/3 prescaler dividing by 3: the cases are then
     kept as they come); CheckError if a current has not settled."""
     s, sc = settings("leakage", lab), settings("clk_cap", lab)
-    _need(s, "warmup_cycles hold_us avg_us settle_max tstep_ns tmax_ns rshunt_ohm", "leakage")
+    _need(s, "warmup_cycles hold_us avg_us settle_max tstep_ns rshunt_ohm", "leakage")
     _need(sc, "f_hz", "clk_cap")
     slew, load = edge_and_load(lab)
     c = sim.corner_settings(corner)
@@ -450,7 +450,7 @@ def leakage_cases(netlist: Path, cell: str, corner: str, run_dir: Path, lab: str
                       cycles=n, clk_level=level, f_hz=sim._fmt(sc["f_hz"]),
                       slew=sim._fmt(slew), hold=sim._fmt(hold), avg=sim._fmt(avg),
                       load_ff=sim._fmt(load * 1e15), tstep=sim._fmt(s["tstep_ns"] * 1e-9),
-                      tmax=sim._fmt(s["tmax_ns"] * 1e-9), pwl=_pwl_text(pts, vdd), set=sim._fmt(t + period), end=sim._fmt(end),
+                      pwl=_pwl_text(pts, vdd), set=sim._fmt(t + period), end=sim._fmt(end),
                       avg_from=sim._fmt(end - avg), prev_from=sim._fmt(end - 2 * avg),
                       rshunt=sim._fmt(s["rshunt_ohm"]))
         deck = _render("leakage.spice.j2", values, run_dir, stem)

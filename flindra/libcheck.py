@@ -166,7 +166,7 @@ def settings() -> dict:
         bench.update({k: int(b[k]) for k in ("settle_cycles", "measure_cycles",
                                              "arc_settle_cycles", "arc_measure_cycles")})
         lk = c["leakage_bench"]
-        leak = {k: float(lk[k]) for k in ("hold_us", "avg_us", "settle_max", "tstep_ns", "tmax_ns",
+        leak = {k: float(lk[k]) for k in ("hold_us", "avg_us", "settle_max", "tstep_ns",
                                           "rshunt_ohm", "period_ns")}
         leak["warmup_cycles"] = int(lk["warmup_cycles"])
         nominal = spec()["views"]["nominal"]
@@ -1243,7 +1243,7 @@ def leak_job(dut: Dut, corner: dict, cname: str, drives: dict, loads: dict, hold
     v = _common(dut, corner, cname)
     v.update(state=state, hold_from=_f(hold_from), tstop=_f(tstop), avg=_f(avg),
              avg_from=_f(tstop - avg), prev_from=_f(tstop - 2 * avg), rshunt=_f(lk["rshunt_ohm"]),
-             tstep=_f(lk["tstep_ns"] * 1e-9), tmax=_f(lk["tmax_ns"] * 1e-9), nodes=signal,
+             tstep=_f(lk["tstep_ns"] * 1e-9), nodes=signal,
              loads=[{"node": dut.nodes[p], "pf": _f(c)} for p, c in sorted(loads.items())],
              sources=[{"pin": p, "node": dut.nodes[p],
                        "pwl": " ".join(f"{_f(t)} {_f(x * vdd)}" for t, x in pts)}

@@ -179,16 +179,18 @@ def bench(lab: str = "lab4", measure: int | None = None) -> dict:
 
 
 def render(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path, lab: str = "lab4",
-           mc=0, rshunt: float | None = None, measure: int | None = None) -> tuple[Path, Path]:
+           mc=0, rshunt: float | None = None, measure: int | None = None,
+           search: bool = False) -> tuple[Path, Path]:
     """Write the bench deck into run_dir; return (deck, waveform path it will write).
-    measure: measured periods in place of the spec's (bench())."""
+    measure: measured periods in place of the spec's (bench()); search: a run of the fmax
+    search (its step control, flindra.divider.timing)."""
     netlist = Path(netlist).resolve()
     sub = pex.read_subckt(netlist, cell)
     pex.check_bodies(sub)
     c = sim.corner_settings(corner)
     b = bench(lab, measure)
     s = schedule(mc, b)
-    tm = divider.timing(f_hz, b)
+    tm = divider.timing(f_hz, b, search)
     stem = f"{cell}_{corner}_div23_{mc_tag(s)}_{divider._ftag(f_hz)}"
     wave = run_dir / f"{stem}.dat"
     f = sim._fmt
@@ -199,7 +201,8 @@ def render(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path, la
         "temp_c": f(c["temp_c"]), "f_hz": f(f_hz), "edge_ps": f(b["clk_edge_ps"]),
         "load_ff": f(b["load_ff"]), "settle_cycles": b["settle_cycles"],
         "measure_cycles": b["measure_cycles"], "points_per_period": b["points_per_period"],
-        "tmax_points_per_period": b["tmax_points_per_period"], "trtol": f(b["trtol"]),
+        "tmax_points_per_period": b["search_tmax_points"] if search else b["points_per_period"],
+        "trtol": f(b["search_trtol"]) if search else None,
         "rshunt": f(sim.RSHUNT_OHM if rshunt is None else rshunt),
         "mc_text": describe_mc(s), "mc_pwl": mc_pwl(s, c["vdd"], tm),
         "wave": wave.name, **{k: f(v) for k, v in tm.items()},
@@ -231,21 +234,22 @@ def check_mc(t: np.ndarray, mc: np.ndarray, vdd: float, s: dict, tm: dict, b: di
 
 def run(netlist: Path, cell: str, corner: str, f_hz: float, run_dir: Path, lab: str = "lab4",
         mc=0, models: dict | None = None, rshunt: float | None = None,
-        measure: int | None = None) -> dict:
+        measure: int | None = None, search: bool = False) -> dict:
     """One transient of `cell` at CLK = f_hz with MC `mc`: the measured values and the division
     verdict. models: model_sequences(run_dir, mc, lab) if already at hand; rshunt: the shunt
     from every node (ohm), sim.RSHUNT_OHM unless given; measure: measured periods in place of
-    the spec's (bench(); the models must then cover them)."""
+    the spec's (bench(); the models must then cover them); search: a run of the fmax search
+    (its step control, flindra.divider.timing)."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     b = bench(lab, measure)
     s = schedule(mc, b)
-    deck, wave = render(netlist, cell, corner, f_hz, run_dir, lab, mc, rshunt, measure)
+    deck, wave = render(netlist, cell, corner, f_hz, run_dir, lab, mc, rshunt, measure, search)
     for old in (wave, deck.with_suffix(".log"), deck.with_suffix(".json")):
         old.unlink(missing_ok=True)
     out = sim.run_ngspice(deck)
     c = sim.corner_settings(corner)
-    tm = divider.timing(f_hz, b)
+    tm = divider.timing(f_hz, b, search)
     where = deck.name
     r = sim.parse_results(out, RESULT_KEYS, where)
     vdd = c["vdd"]
@@ -485,7 +489,7 @@ def fmax(netlist: Path, cell: str, corner: str, run_dir: Path | None = None, lab
     steps = []
 
     def divides(f: float) -> bool:
-        r = run(netlist, cell, corner, f, run_dir, lab, mc, models)
+        r = run(netlist, cell, corner, f, run_dir, lab, mc, models, search=True)
         steps.append((f, r["divides"], r["reason"]))
         return r["divides"]
 

@@ -214,7 +214,9 @@ def test_judge_division_refuses_what_it_cannot_decide(damage):
 # the fmax search, with a fake transient: no ngspice, fixed count of runs
 
 def _fake_run(f0, calls):
-    def run(netlist, cell, corner, f_hz, run_dir, lab="lab3", models=None):
+    def run(netlist, cell, corner, f_hz, run_dir, lab="lab3", models=None, search=False):
+        # every run of the fmax search takes the search's step control
+        assert search is True
         calls.append(f_hz)
         return {"divides": f_hz < f0, "reason": f"fake: divides below {f0:g} Hz"}
     return run
@@ -424,15 +426,25 @@ def test_read_wave_reads_the_real_file(real):
     assert set(w) == {"t", "clk", "q", "i_vdd"} and len(w["t"]) == real["result"]["points"]
 
 
-def test_the_real_run_takes_the_spec_step_control(real):
-    """The deck asks ngspice for the spec's largest step and trtol, and the run keeps to it."""
+def test_the_real_run_takes_the_spec_step_control(real, tmp_path):
+    """A run of the bench keeps the fixed step (period / points_per_period, ngspice's default
+    trtol); a run of the fmax search asks for the search's largest step and trtol (spec.yaml
+    labs.lab3.bench.fmax_search), and the real run keeps to its step."""
     deck, tm = real["deck"].read_text(), real["tm"]
-    assert B["tmax_points_per_period"] == 100 and B["points_per_period"] == 200
-    assert tm["tmax"] == pytest.approx(tm["period"] / B["tmax_points_per_period"], rel=1e-12)
-    assert re.search(rf"^\.tran \S+ \S+ 0 {tm['tmax']:g}$", deck, re.M), deck
-    assert re.search(rf"^\.options rshunt=\S+ trtol={B['trtol']:g}$", deck, re.M)
+    fs = spec()["labs"]["lab3"]["bench"]["fmax_search"]
+    assert (B["points_per_period"], fs["tmax_points_per_period"], fs["trtol"]) == (200, 100, 1.0)
+    assert tm["tmax"] == tm["tstep"] == pytest.approx(tm["period"] / 200, rel=1e-12)
+    assert re.search(rf"^\.tran {tm['tstep']:g} \S+ 0 {tm['tstep']:g}$", deck, re.M), deck
+    assert re.search(r"^\.options rshunt=\S+$", deck, re.M) and "trtol" not in deck
     t = dv.read_wave(real["wave"], tm["tstop"], tm["tmax"])["t"]
     assert np.max(np.diff(t)) <= tm["tmax"] * (1 + 1e-6)
+    ts = dv.timing(real["f"], B, search=True)
+    assert ts["tmax"] == pytest.approx(ts["period"] / 100, rel=1e-12) and ts["tstep"] == tm["tstep"]
+    (tmp_path / "s").mkdir()
+    sdeck, _ = dv.render(real["net"], CELL, "tt", real["f"], tmp_path / "s", search=True)
+    text = sdeck.read_text()
+    assert re.search(rf"^\.tran {ts['tstep']:g} \S+ 0 {ts['tmax']:g}$", text, re.M), text
+    assert re.search(r"^\.options rshunt=\S+ trtol=1$", text, re.M)
 
 
 def _even_wave(path: Path, tstop: float, step: float, gap: float | None = None) -> Path:
@@ -450,7 +462,7 @@ def _even_wave(path: Path, tstop: float, step: float, gap: float | None = None) 
 @pytest.mark.parametrize("factor, ok", [(1.0, True), (1.0 + 1e-5, False), (2.0, False)])
 def test_read_wave_step_limit_each_side(tmp_path, factor, ok):
     """A step at the largest step reads; one just past it (or twice it) is refused."""
-    tm = dv.timing(B["f_lo_hz"], B)
+    tm = dv.timing(B["f_lo_hz"], B, search=True)
     wave = _even_wave(tmp_path / "w.dat", tm["tstop"], tm["tmax"] / 2, gap=tm["tmax"] * factor)
     if ok:
         assert len(dv.read_wave(wave, tm["tstop"], tm["tmax"])["t"]) > 100
@@ -460,19 +472,23 @@ def test_read_wave_step_limit_each_side(tmp_path, factor, ok):
 
 
 @pytest.mark.parametrize("key, value", [("tmax_points_per_period", None),
-                                        ("tmax_points_per_period", 10),
-                                        ("tmax_points_per_period", 400), ("trtol", 0),
+                                        ("tmax_points_per_period", 19),
+                                        ("tmax_points_per_period", 201), ("trtol", 0),
                                         ("trtol", None)])
-def test_bench_step_settings_missing_or_out_of_range(monkeypatch, key, value):
-    """The step settings are read and held to their range: missing, below 20 points, above the
-    .tran step argument's points, or a trtol not above 0 are refused."""
+def test_fmax_search_step_settings_missing_or_out_of_range(monkeypatch, key, value):
+    """The search's step settings are read and held to their range: missing, below 20 points,
+    above the fixed step's points, or a trtol not above 0 are refused (20 and 200 are read)."""
     import copy
-    from flindra import config
-    sp = copy.deepcopy(config.spec())
+    for ok in (20, 200):
+        sp = copy.deepcopy(spec())
+        sp["labs"]["lab3"]["bench"]["fmax_search"]["tmax_points_per_period"] = ok
+        monkeypatch.setattr(dv, "spec", lambda sp=sp: sp)
+        assert dv.bench_settings("lab3")["search_tmax_points"] == ok
+    sp = copy.deepcopy(spec())
     if value is None:
-        del sp["labs"]["lab3"]["bench"][key]
+        del sp["labs"]["lab3"]["bench"]["fmax_search"][key]
     else:
-        sp["labs"]["lab3"]["bench"][key] = value
+        sp["labs"]["lab3"]["bench"]["fmax_search"][key] = value
     monkeypatch.setattr(dv, "spec", lambda: sp)
     with pytest.raises(CheckError, match="labs.lab3.bench"):
         dv.bench_settings("lab3")

@@ -28,7 +28,7 @@ import yaml
 
 from flindra import column, crosscheck, kitref, pex
 from flindra import divider as dv
-from flindra.config import CELLS, REPO, CheckError, spec
+from flindra.config import CELLS, REPO, spec
 from conftest import sim_workers
 
 LAB = "lab3"
@@ -264,15 +264,3 @@ def test_pass_mark_ratio_from_the_cdl_with_wiring_allowance(measured, corner):
         f"{corner}: the CDL with {LIMITS['wiring_allowance_ff']} fF per net divides up to "
         f"{r['f_hz'] / 1e9:.3f} GHz = {r['f_hz'] / kit:.4f} x the kit's; spec.yaml "
         f"fmax_pass_ratio is {want}")
-
-
-def test_leakage_largest_step_is_needed(monkeypatch, tmp_path):
-    """labs.lab3.leakage.tmax_ns (the leakage deck's largest step) missing: an error before any
-    run, not a run at ngspice's default step."""
-    import copy
-    assert kitref.settings("leakage")["tmax_ns"] == 1000.0
-    sp = copy.deepcopy(spec())
-    del sp["labs"]["lab3"]["leakage"]["tmax_ns"]
-    monkeypatch.setattr(kitref, "spec", lambda: sp)
-    with pytest.raises(CheckError, match="tmax_ns"):
-        kitref.leakage_cases(tmp_path / "none.spice", "fl_tspc_div2_x1", "tt", tmp_path)

@@ -681,7 +681,7 @@ def _spec_sources3(spec: dict = SPEC) -> set[str]:
     b = spec["labs"][LAB3]["bench"]
     req |= {f"{lab}.bench.{k}" for k in ("clk_edge_ps", "load_ff", "settle_cycles",
                                           "measure_cycles", "rail_margin", "sample_phase",
-                                          "points_per_period", "tmax_points_per_period", "trtol", "f_low_hz")}
+                                          "points_per_period", "f_low_hz")}
     req |= set(numeric_leaves(b["fmax_search"], f"{lab}.bench.fmax_search"))
     for c in spec["corners"]:
         req |= {f"corners.{c}.vdd", f"corners.{c}.temp_c",
@@ -857,11 +857,12 @@ ROW_WORDS3 = [
     (r"template\.tap_every", "tap policy"), (_B + "clk_edge_ps", "CLK edge"),
     (_B + "load_ff", "load on Q"), (_B + "settle_cycles", "settle"),
     (_B + "measure_cycles", "measured"), (_B + "rail_margin", "rail margin"),
-    (_B + "sample_phase", "sample phase"), (_B + "points_per_period", ".tran step argument"),
-    (_B + "tmax_points_per_period", "time step"), (_B + "trtol", "time-step tolerance"),
+    (_B + "sample_phase", "sample phase"), (_B + "points_per_period", "time step"),
     (_B + r"fmax_search\.f_lo_ghz", "fmax search, lower end"),
     (_B + r"fmax_search\.f_hi_ghz", "fmax search, upper end"),
     (_B + r"fmax_search\.steps", "fmax search, bisection steps"),
+    (_B + r"fmax_search\.tmax_points_per_period", "fmax search, time step of its runs"),
+    (_B + r"fmax_search\.trtol", "fmax search, time-step tolerance of its runs"),
     (_B + "f_low_hz", "lowest frequency"),
     (_C + r"corners\.(\w+)\.fmax_ghz", "fmax, {0}"), (r"compare fmax_ratio\.(\w+)", "fmax ratio, {0}"),
     (_C + r"corners\.(\w+)\.energy_f_ghz", "energy per CLK period"),

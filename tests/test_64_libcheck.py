@@ -894,15 +894,3 @@ def test_clocked_cell_leakage_power_is_the_greatest(tmp_path, order, written, ok
     assert total[0].sim == pytest.approx(2000)
     assert total[0].ok is ok
     assert not [x for x in skipped if x.startswith("cell_leakage_power")]
-
-
-def test_leakage_bench_largest_step_is_read(monkeypatch):
-    """views.crosscheck.leakage_bench.tmax_ns is the leakage runs' largest step (the deck's
-    .tran tmax); without it the cross-check cannot run."""
-    import copy
-    assert S["leak"]["tmax_ns"] == 1000.0 and S["leak"]["tstep_ns"] == 50.0
-    sp = copy.deepcopy(spec())
-    del sp["views"]["crosscheck"]["leakage_bench"]["tmax_ns"]
-    monkeypatch.setattr(libcheck, "spec", lambda: sp)
-    with pytest.raises(CheckError):
-        libcheck.settings()

@@ -446,6 +446,26 @@ def test_the_deck_drives_mc_as_the_schedule_says(tmp_path):
         assert "wrdata " + wave_path.name + " v(clk) v(mc) v(q) i(vvdd)" in text
 
 
+def test_the_deck_takes_the_step_control_of_its_run(tmp_path):
+    """A run of the fmax search: the search's largest step (period / fmax_search
+    tmax_points_per_period) and trtol; any other run (lowest frequency, MC changes, energy): the
+    fixed step period / points_per_period and ngspice's default trtol."""
+    net = tmp_path / "stub.spice"
+    net.write_text(_stub(["Q", "MC", "CLK", "VDD", "VSS", "VPB", "VNB"]))
+    fs = spec()["labs"][LAB]["bench"]["fmax_search"]
+    for search, points, trtol in ((False, B["points_per_period"], None),
+                                  (True, fs["tmax_points_per_period"], fs["trtol"])):
+        tm = dv.timing(2e9, B, search)
+        assert tm["tmax"] == pytest.approx(tm["period"] / points, rel=1e-12)
+        (tmp_path / str(search)).mkdir()
+        deck, _ = ps.render(net, CELL, "tt", 2e9, tmp_path / str(search), LAB, 0, search=search)
+        text = deck.read_text()
+        assert re.search(rf"^\.tran {tm['tstep']:g} \S+ 0 {tm['tmax']:g}$", text, re.M), text
+        opts = re.search(r"^\.options rshunt=\S+(.*)$", text, re.M).group(1)
+        assert opts == ("" if trtol is None else f" trtol={trtol:g}")
+    assert fs["tmax_points_per_period"] < B["points_per_period"]
+
+
 def test_a_cell_without_mc_is_refused(tmp_path):
     net = tmp_path / "stub.spice"
     net.write_text(_stub(["Q", "CLK", "VDD", "VSS", "VPB", "VNB"]))
@@ -575,7 +595,10 @@ def test_model_missing_is_an_error(tmp_path):
 # the fmax search per modulus, with a fake transient (prescaler.sweep_search)
 
 def _fake_run(f0: dict, calls):
-    def run(netlist, cell, corner, f_hz, run_dir, lab=LAB, mc=0, models=None, rshunt=None):
+    def run(netlist, cell, corner, f_hz, run_dir, lab=LAB, mc=0, models=None, rshunt=None,
+            search=False):
+        # every run of the fmax search takes the search's step control
+        assert search is True
         calls.append((f_hz, mc))
         return {"divides": f_hz < f0[mc], "reason": f"fake: divides below {f0[mc]:g} Hz"}
     return run

@@ -146,7 +146,7 @@ def _spec_sources4(spec: dict = SPEC) -> set[str]:
     req |= set(numeric_leaves(spec["labs"][LAB]["marks"], f"{lab}.marks"))
     req |= {f"{lab}.bench.{k}" for k in ("clk_edge_ps", "load_ff", "settle_cycles",
                                           "measure_cycles", "rail_margin", "sample_phase",
-                                          "points_per_period", "tmax_points_per_period", "trtol", "f_low_hz", "mc_switch.edge",
+                                          "points_per_period", "f_low_hz", "mc_switch.edge",
                                           "mc_switch.phase", "mc_switch.f_ghz")}
     req |= set(numeric_leaves(spec["labs"][LAB]["bench"]["fmax_search"], f"{lab}.bench.fmax_search"))
     for c in spec["corners"]:
@@ -388,8 +388,7 @@ ROW_WORDS4 = [
     (r"template\.tap_every", "tap policy"), (_B + "clk_edge_ps", "CLK edge"),
     (_B + "load_ff", "load on Q"), (_B + "settle_cycles", "settle"),
     (_B + "measure_cycles", "measured"), (_B + "rail_margin", "rail margin"),
-    (_B + "sample_phase", "sample phase"), (_B + "points_per_period", ".tran step argument"),
-    (_B + "tmax_points_per_period", "time step"), (_B + "trtol", "time-step tolerance"),
+    (_B + "sample_phase", "sample phase"), (_B + "points_per_period", "time step"),
     (_B + r"mc_switch\.edge", "MC change: at the rising CLK edge"),
     (_B + r"mc_switch\.phase", "MC change: this far into that CLK period"),
     (_B + r"mc_switch\.f_ghz", "MC change runs: CLK frequency"),
@@ -397,6 +396,8 @@ ROW_WORDS4 = [
     (_B + r"fmax_search\.f_hi_ghz", "fmax search, upper end"),
     (_B + r"fmax_search\.sweep_ratio", "fmax search, sweep ratio"),
     (_B + r"fmax_search\.steps", "fmax search, bisection steps"),
+    (_B + r"fmax_search\.tmax_points_per_period", "fmax search, time step of its runs"),
+    (_B + r"fmax_search\.trtol", "fmax search, time-step tolerance of its runs"),
     (_B + "f_low_hz", "lowest frequency"),
     (_C + r"corners\.(\w+)\.fmax_ghz\.div\d+", "fmax, {1} ("),
     (r"compare fmax_ratio\.(\w+)\.div\d+", "fmax ratio, {0}, dividing by"),

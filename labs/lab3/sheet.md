@@ -294,9 +294,7 @@ from the DC solution, so the first periods are left to settle; then the bench me
 | measured: CLK periods judged | 16 | periods | `labs.lab3.bench.measure_cycles` |
 | rail margin: Q must come this close to each rail, as a fraction of VDD | 0.10 | × VDD | `labs.lab3.bench.rail_margin` |
 | sample phase: Q is sampled this far into each CLK period | 0.90 | period | `labs.lab3.bench.sample_phase` |
-| time step: ngspice's own control, at most the CLK period divided by | 100 | steps | `labs.lab3.bench.tmax_points_per_period` |
-| time-step tolerance: ngspice's trtol | 1.00 |  | `labs.lab3.bench.trtol` |
-| .tran step argument: the CLK period divided by | 200 | steps | `labs.lab3.bench.points_per_period` |
+| time step, fixed (the fmax search's runs: below): the CLK period divided by | 200 | steps | `labs.lab3.bench.points_per_period` |
 
 The load stands for a second divider clocked by Q; the edge is what a clock buffer of the kit
 gives such a load (the comments beside these values in `spec.yaml` give the figures they rest
@@ -330,6 +328,8 @@ upper end is an ERROR (the search cannot decide).
 | fmax search, lower end | 1.00 | GHz | `labs.lab3.bench.fmax_search.f_lo_ghz` |
 | fmax search, upper end | 15.00 | GHz | `labs.lab3.bench.fmax_search.f_hi_ghz` |
 | fmax search, bisection steps | 10 | steps | `labs.lab3.bench.fmax_search.steps` |
+| fmax search, time step of its runs: ngspice's own control, at most the CLK period divided by | 100 | steps | `labs.lab3.bench.fmax_search.tmax_points_per_period` |
+| fmax search, time-step tolerance of its runs (ngspice's trtol) | 1.00 |  | `labs.lab3.bench.fmax_search.trtol` |
 | lowest frequency: the slice must divide here too | 1000000 | Hz | `labs.lab3.bench.f_low_hz` |
 
 **The lowest frequency.** A TSPC stage has no keeper: X, Y and QB each hold their level as a

@@ -351,9 +351,7 @@ solution, so the first periods are left to settle; then the bench measures.
 | measured: CLK periods judged, whole Q periods of either modulus | 24 | periods | `labs.lab4.bench.measure_cycles` |
 | rail margin: Q must come this close to each rail, as a fraction of VDD | 0.10 | × VDD | `labs.lab4.bench.rail_margin` |
 | sample phase: Q is sampled this far into each CLK period | 0.90 | period | `labs.lab4.bench.sample_phase` |
-| time step: ngspice's own control, at most the CLK period divided by | 100 | steps | `labs.lab4.bench.tmax_points_per_period` |
-| time-step tolerance: ngspice's trtol | 1.00 |  | `labs.lab4.bench.trtol` |
-| .tran step argument: the CLK period divided by | 200 | steps | `labs.lab4.bench.points_per_period` |
+| time step, fixed (the fmax search's runs: below): the CLK period divided by | 200 | steps | `labs.lab4.bench.points_per_period` |
 
 The load and the edge are those of `lab3` (the comments beside these values in `spec.yaml` give the
 figures they rest on), so the two labs' fmax figures share a bench. The same edge at every
@@ -413,6 +411,8 @@ still divides at every sweep point below the upper end is an ERROR (the search c
 | fmax search, upper end | 15.00 | GHz | `labs.lab4.bench.fmax_search.f_hi_ghz` |
 | fmax search, sweep ratio (each sweep point over the last) | 1.05 |  | `labs.lab4.bench.fmax_search.sweep_ratio` |
 | fmax search, bisection steps after the sweep | 5 | steps | `labs.lab4.bench.fmax_search.steps` |
+| fmax search, time step of its runs: ngspice's own control, at most the CLK period divided by | 100 | steps | `labs.lab4.bench.fmax_search.tmax_points_per_period` |
+| fmax search, time-step tolerance of its runs (ngspice's trtol) | 1.00 |  | `labs.lab4.bench.fmax_search.trtol` |
 | lowest frequency: the slice must divide here too, in each modulus | 1000000 | Hz | `labs.lab4.bench.f_low_hz` |
 
 **The lowest frequency.** A TSPC stage has no keeper: X1, Y1, QB1, X2, Y2 and QB2 each hold
