@@ -87,7 +87,7 @@ library (flindra_slow_1p08V_125C) {
     /* Schmitt inverter: the arc's input thresholds are 50 % of VDD (the library's */
     /* input_threshold_pct), while the cell switches at its own VTH (A rising) and */
     /* VTL (A falling); the delays hold the time A takes from 50 % to VTH or VTL. */
-    /* characterised by flindra/charz.py: ngspice, 1 ps steps, reltol 0.0001; input ramps 0-100 % in transition/0.6 */
+    /* characterised by flindra/charz.py: ngspice, steps of at most 50 ps, reltol 0.0001, trtol 0.005; input ramps 0-100 % in transition/0.6 */
     area : 16.3296;
     cell_leakage_power : 859.604;
     leakage_power () {
@@ -111,52 +111,52 @@ library (flindra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.133232, 0.33847, 0.482272, 0.720387, 1.11933, 1.78444, 2.89309", \
-            "0.164044, 0.37607, 0.520774, 0.759512, 1.15887, 1.82424, 2.93308", \
-            "0.204682, 0.419083, 0.564397, 0.803616, 1.20333, 1.86894, 2.97797", \
-            "0.292481, 0.511156, 0.657532, 0.897662, 1.29807, 1.96419, 3.07358", \
-            "0.458772, 0.698891, 0.847403, 1.08938, 1.49128, 2.15849, 3.26863", \
-            "0.750325, 1.06869, 1.22367, 1.47067, 1.87637, 2.54634, 3.65839", \
-            "1.26916, 1.73842, 1.94666, 2.21902, 2.63763, 3.3164, 4.43431" \
+            "0.133243, 0.338477, 0.482288, 0.720404, 1.11936, 1.78447, 2.89315", \
+            "0.164058, 0.376075, 0.520783, 0.759523, 1.15889, 1.82426, 2.93312", \
+            "0.204681, 0.419085, 0.564397, 0.803618, 1.20334, 1.86896, 2.97799", \
+            "0.292459, 0.511152, 0.657532, 0.897662, 1.29807, 1.96422, 3.07361", \
+            "0.458698, 0.698876, 0.847392, 1.08937, 1.49128, 2.1585, 3.26864", \
+            "0.750152, 1.06866, 1.22365, 1.47065, 1.87637, 2.54635, 3.65841", \
+            "1.26877, 1.73834, 1.9466, 2.219, 2.63761, 3.3164, 4.43434" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0817509, 0.332214, 0.506938, 0.795997, 1.28008, 2.08693, 3.43171", \
-            "0.082105, 0.332506, 0.5072, 0.796218, 1.28025, 2.08706, 3.4318", \
-            "0.0822394, 0.332592, 0.50728, 0.796292, 1.28032, 2.08711, 3.43184", \
-            "0.0858737, 0.332679, 0.507359, 0.796365, 1.28038, 2.08717, 3.43189", \
-            "0.110618, 0.332768, 0.507436, 0.796435, 1.28045, 2.08722, 3.43193", \
-            "0.143275, 0.356276, 0.512565, 0.796499, 1.2805, 2.08728, 3.43198", \
-            "0.180665, 0.452865, 0.588302, 0.82874, 1.28164, 2.08733, 3.43203" \
+            "0.0818259, 0.332341, 0.507031, 0.796075, 1.2803, 2.08711, 3.43186", \
+            "0.0821889, 0.332629, 0.507303, 0.796273, 1.28044, 2.08733, 3.4319", \
+            "0.0823244, 0.332692, 0.507379, 0.796406, 1.28043, 2.08742, 3.43203", \
+            "0.0859361, 0.332745, 0.507424, 0.796509, 1.28054, 2.08744, 3.43212", \
+            "0.110807, 0.332883, 0.507544, 0.796522, 1.28059, 2.08753, 3.43211", \
+            "0.143514, 0.356406, 0.512616, 0.796616, 1.28074, 2.08746, 3.43211", \
+            "0.180919, 0.452963, 0.588425, 0.828903, 1.28185, 2.08749, 3.43219" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.142333, 0.3446, 0.488547, 0.727351, 1.1278, 1.79567, 2.90911", \
-            "0.171858, 0.384999, 0.530173, 0.769772, 1.1707, 1.83881, 2.95233", \
-            "0.213622, 0.42986, 0.57585, 0.816068, 1.21742, 1.88581, 2.99949", \
-            "0.304596, 0.524172, 0.671403, 0.912714, 1.31491, 1.98387, 3.09793", \
-            "0.482482, 0.715532, 0.864763, 1.10799, 1.51182, 2.18201, 3.29692", \
-            "0.794877, 1.09418, 1.24873, 1.49639, 1.90384, 2.57681, 3.69372", \
-            "1.34425, 1.79561, 1.99546, 2.26159, 2.6803, 3.36132, 4.48381" \
+            "0.142339, 0.344612, 0.488554, 0.727357, 1.12781, 1.79568, 2.90912", \
+            "0.171869, 0.385006, 0.530176, 0.769771, 1.17069, 1.8388, 2.95233", \
+            "0.213601, 0.429854, 0.57584, 0.816056, 1.21741, 1.88579, 2.99948", \
+            "0.304532, 0.524151, 0.67138, 0.91269, 1.31488, 1.98385, 3.09791", \
+            "0.482337, 0.715494, 0.864728, 1.10796, 1.51178, 2.18198, 3.29689", \
+            "0.794581, 1.09412, 1.24867, 1.49635, 1.9038, 2.57678, 3.69368", \
+            "1.34371, 1.7955, 1.99538, 2.26153, 2.68025, 3.36128, 4.48378" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0760577, 0.316906, 0.485473, 0.764472, 1.23179, 2.01076, 3.3091", \
-            "0.0767624, 0.317502, 0.485976, 0.764865, 1.23208, 2.01095, 3.30922", \
-            "0.0770335, 0.317693, 0.48615, 0.765018, 1.2322, 2.01105, 3.30929", \
-            "0.0781166, 0.31788, 0.486319, 0.765169, 1.23233, 2.01115, 3.30937", \
-            "0.0977643, 0.318053, 0.486476, 0.76531, 1.23246, 2.01126, 3.30946", \
-            "0.131118, 0.334341, 0.488572, 0.765437, 1.23257, 2.01136, 3.30954", \
-            "0.172352, 0.426947, 0.553497, 0.788146, 1.23267, 2.01146, 3.30962" \
+            "0.0761424, 0.316943, 0.485522, 0.764517, 1.23185, 2.01082, 3.30918", \
+            "0.0768418, 0.317567, 0.486015, 0.764908, 1.23213, 2.011, 3.30929", \
+            "0.0771313, 0.317744, 0.486198, 0.765071, 1.23225, 2.01112, 3.30935", \
+            "0.0782038, 0.317919, 0.486343, 0.765219, 1.23237, 2.01121, 3.30943", \
+            "0.0979455, 0.318093, 0.486526, 0.765341, 1.23252, 2.01132, 3.30954", \
+            "0.131399, 0.334404, 0.488664, 0.765489, 1.23263, 2.01139, 3.30963", \
+            "0.172704, 0.427111, 0.553611, 0.788217, 1.23273, 2.01153, 3.30965" \
           );
         }
       }
@@ -166,26 +166,26 @@ library (flindra_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0172154, 0.0208518, 0.0235772, 0.0281252, 0.0357702, 0.0485332, 0.0698136", \
-            "0.0164728, 0.0208465, 0.0236587, 0.0282665, 0.0359527, 0.0487427, 0.0700468", \
-            "0.0170461, 0.0217176, 0.0245909, 0.0292449, 0.0369645, 0.0497783, 0.0711008", \
-            "0.0189449, 0.0242298, 0.0272247, 0.0319765, 0.039768, 0.0526326, 0.0739918", \
-            "0.0228171, 0.0296699, 0.0329471, 0.0379265, 0.0458913, 0.0588779, 0.0803192", \
-            "0.0299367, 0.0397919, 0.0439425, 0.0495985, 0.0580568, 0.0713879, 0.0930593", \
-            "0.0424985, 0.0568622, 0.0631426, 0.0710038, 0.0811816, 0.0956812, 0.118116" \
+            "0.0172178, 0.0208538, 0.0235793, 0.0281272, 0.0357691, 0.04853, 0.0698168", \
+            "0.0164756, 0.0208486, 0.0236607, 0.0282682, 0.0359505, 0.0487394, 0.0700489", \
+            "0.0170472, 0.0217193, 0.0245927, 0.0292465, 0.0369613, 0.0497751, 0.071104", \
+            "0.0189433, 0.0242306, 0.0272258, 0.0319775, 0.0397659, 0.0526293, 0.0739939", \
+            "0.0228124, 0.0296693, 0.0329473, 0.0379276, 0.0458881, 0.0588746, 0.0803213", \
+            "0.0299271, 0.0397908, 0.0439423, 0.0495985, 0.0580547, 0.0713847, 0.0930614", \
+            "0.0424774, 0.0568581, 0.0631405, 0.0710017, 0.0811772, 0.0956769, 0.118118" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00488025, 0.00809457, 0.0107609, 0.0152512, 0.0228296, 0.0355022, 0.0566526", \
-            "0.00372421, 0.00804996, 0.0108299, 0.0153965, 0.0230251, 0.0357309, 0.0569031", \
-            "0.0041375, 0.00882126, 0.0116788, 0.0163025, 0.0239703, 0.0367015, 0.0578901", \
-            "0.00580519, 0.0109338, 0.0139208, 0.0186521, 0.0264002, 0.039186, 0.0604101", \
-            "0.00925886, 0.0154595, 0.0186853, 0.0236292, 0.0315484, 0.0444584, 0.0657666", \
-            "0.015341, 0.0239752, 0.027885, 0.0333798, 0.0417261, 0.0549487, 0.0764732", \
-            "0.0254874, 0.0383228, 0.0440527, 0.0513675, 0.0611278, 0.0753339, 0.0975207" \
+            "0.00488027, 0.00809464, 0.0107608, 0.0152509, 0.0228289, 0.0355017, 0.0566523", \
+            "0.00372613, 0.00805135, 0.0108309, 0.015397, 0.0230255, 0.0357311, 0.0569036", \
+            "0.00413663, 0.0088221, 0.0116794, 0.0163026, 0.0239702, 0.0367015, 0.0578902", \
+            "0.00579878, 0.0109329, 0.01392, 0.0186513, 0.0263992, 0.039185, 0.0604092", \
+            "0.00924721, 0.0154573, 0.0186836, 0.0236278, 0.0315471, 0.0444572, 0.0657655", \
+            "0.0153231, 0.0239722, 0.0278831, 0.0333788, 0.0417256, 0.0549487, 0.0764737", \
+            "0.0254583, 0.0383157, 0.0440466, 0.0513629, 0.0611246, 0.0753317, 0.0975193" \
           );
         }
       }
@@ -193,9 +193,9 @@ library (flindra_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00563869;
-      rise_capacitance : 0.00574666;
-      fall_capacitance : 0.00553071;
+      capacitance : 0.00564631;
+      rise_capacitance : 0.00575729;
+      fall_capacitance : 0.00553533;
     }
   }
   cell (fl_tspc_div2_x1) {

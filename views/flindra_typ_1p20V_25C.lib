@@ -87,7 +87,7 @@ library (flindra_typ_1p20V_25C) {
     /* Schmitt inverter: the arc's input thresholds are 50 % of VDD (the library's */
     /* input_threshold_pct), while the cell switches at its own VTH (A rising) and */
     /* VTL (A falling); the delays hold the time A takes from 50 % to VTH or VTL. */
-    /* characterised by flindra/charz.py: ngspice, 1 ps steps, reltol 0.0001; input ramps 0-100 % in transition/0.6 */
+    /* characterised by flindra/charz.py: ngspice, steps of at most 50 ps, reltol 0.0001, trtol 0.005; input ramps 0-100 % in transition/0.6 */
     area : 16.3296;
     cell_leakage_power : 118.065;
     leakage_power () {
@@ -111,52 +111,52 @@ library (flindra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0851149, 0.217431, 0.309233, 0.461126, 0.715541, 1.13965, 1.84656", \
-            "0.119487, 0.256548, 0.349227, 0.501764, 0.756622, 1.18102, 1.88813", \
-            "0.162056, 0.301234, 0.394516, 0.547571, 0.802827, 1.2275, 1.9348", \
-            "0.245578, 0.393296, 0.487628, 0.641638, 0.897679, 1.32294, 2.03063", \
-            "0.393737, 0.576611, 0.673722, 0.829956, 1.08776, 1.51435, 2.22298", \
-            "0.657516, 0.91859, 1.03677, 1.20099, 1.46427, 1.89467, 2.60591", \
-            "1.11785, 1.50792, 1.68153, 1.90674, 2.20113, 2.64544, 3.36569" \
+            "0.085122, 0.217441, 0.309248, 0.461141, 0.71556, 1.13968, 1.8466", \
+            "0.119486, 0.256555, 0.349237, 0.501773, 0.756633, 1.18104, 1.88816", \
+            "0.162046, 0.301233, 0.394517, 0.547572, 0.802836, 1.22752, 1.93484", \
+            "0.245548, 0.393292, 0.48763, 0.64164, 0.897683, 1.32295, 2.03066", \
+            "0.393649, 0.576596, 0.673714, 0.82995, 1.08777, 1.51436, 2.22301", \
+            "0.657343, 0.91856, 1.03675, 1.20097, 1.46427, 1.89468, 2.60594", \
+            "1.11749, 1.50786, 1.68148, 1.90671, 2.20113, 2.64545, 3.36572" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0512335, 0.212967, 0.325796, 0.512465, 0.82508, 1.34614, 2.2146", \
-            "0.0515175, 0.213156, 0.325961, 0.512601, 0.825185, 1.34622, 2.21465", \
-            "0.0527017, 0.213214, 0.326013, 0.512648, 0.825226, 1.34625, 2.21467", \
-            "0.0650265, 0.213271, 0.326064, 0.512694, 0.825267, 1.34628, 2.2147", \
-            "0.0823645, 0.220598, 0.326448, 0.512737, 0.825306, 1.34632, 2.21473", \
-            "0.101884, 0.266311, 0.35587, 0.520606, 0.825341, 1.34635, 2.21476", \
-            "0.125893, 0.341716, 0.450329, 0.600837, 0.86159, 1.34802, 2.21479" \
+            "0.0512474, 0.213033, 0.325862, 0.512556, 0.825193, 1.34638, 2.2149", \
+            "0.051534, 0.213222, 0.326026, 0.512687, 0.825268, 1.34645, 2.21493", \
+            "0.0527463, 0.213239, 0.326041, 0.512697, 0.825364, 1.34637, 2.21485", \
+            "0.0650678, 0.213339, 0.32613, 0.512786, 0.825358, 1.34652, 2.21499", \
+            "0.0824521, 0.220683, 0.326515, 0.51277, 0.825439, 1.34644, 2.21491", \
+            "0.102005, 0.266359, 0.35596, 0.520643, 0.825484, 1.34652, 2.21501", \
+            "0.126058, 0.341853, 0.450448, 0.600904, 0.861705, 1.3482, 2.21488" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0876252, 0.210338, 0.296806, 0.440183, 0.680575, 1.08149, 1.74987", \
-            "0.122491, 0.252388, 0.339934, 0.484055, 0.724929, 1.12613, 1.79467", \
-            "0.166677, 0.298554, 0.386809, 0.531525, 0.77284, 1.17434, 1.84307", \
-            "0.255002, 0.392621, 0.481998, 0.627769, 0.869953, 1.27209, 1.94124", \
-            "0.411575, 0.579918, 0.671895, 0.819905, 1.06394, 1.46749, 2.13765", \
-            "0.686377, 0.933092, 1.04368, 1.1988, 1.44819, 1.85558, 2.52843", \
-            "1.16749, 1.5455, 1.711, 1.92409, 2.20145, 2.62213, 3.30389" \
+            "0.0876341, 0.210349, 0.296814, 0.440189, 0.680581, 1.08149, 1.74987", \
+            "0.122485, 0.252389, 0.339934, 0.484053, 0.724926, 1.12613, 1.79466", \
+            "0.166647, 0.298547, 0.386801, 0.531515, 0.772829, 1.17433, 1.84306", \
+            "0.254926, 0.392602, 0.48198, 0.627751, 0.869936, 1.27207, 1.94123", \
+            "0.411423, 0.579891, 0.671871, 0.819882, 1.06392, 1.46747, 2.13763", \
+            "0.686125, 0.933044, 1.04365, 1.19877, 1.44816, 1.85556, 2.52841", \
+            "1.16699, 1.5454, 1.71092, 1.92404, 2.20142, 2.6221, 3.30386" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0443863, 0.189937, 0.291846, 0.460525, 0.743059, 1.21401, 1.99895", \
-            "0.0449074, 0.190312, 0.292156, 0.46076, 0.743222, 1.21411, 1.99901", \
-            "0.0451375, 0.190434, 0.292264, 0.460853, 0.743298, 1.21417, 1.99905", \
-            "0.0540846, 0.190552, 0.29237, 0.460947, 0.743377, 1.21423, 1.9991", \
-            "0.0715325, 0.195785, 0.292478, 0.461031, 0.743453, 1.2143, 1.99915", \
-            "0.0926932, 0.238833, 0.318246, 0.467072, 0.743519, 1.21436, 1.9992", \
-            "0.119002, 0.316153, 0.412419, 0.543576, 0.775605, 1.21537, 1.99925" \
+            "0.0444188, 0.189974, 0.291875, 0.460546, 0.743079, 1.21402, 1.99899", \
+            "0.0449437, 0.190346, 0.292185, 0.460788, 0.743248, 1.21413, 1.99905", \
+            "0.0451826, 0.190451, 0.292289, 0.460883, 0.743329, 1.2142, 1.99909", \
+            "0.0541649, 0.190592, 0.292391, 0.460978, 0.743409, 1.21426, 1.99914", \
+            "0.0716487, 0.195835, 0.292507, 0.461056, 0.743479, 1.21434, 1.9992", \
+            "0.0928967, 0.238917, 0.318304, 0.467103, 0.743551, 1.21437, 1.99925", \
+            "0.119239, 0.316293, 0.412498, 0.543637, 0.775654, 1.21541, 1.99929" \
           );
         }
       }
@@ -166,26 +166,26 @@ library (flindra_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0207724, 0.0256981, 0.0291857, 0.0349821, 0.0447092, 0.0609389, 0.0880008", \
-            "0.0206732, 0.0266711, 0.0303267, 0.0362433, 0.0460519, 0.0623369, 0.0894384", \
-            "0.0226323, 0.0292345, 0.0330217, 0.0390441, 0.0489319, 0.0652697, 0.0924059", \
-            "0.0269068, 0.0349605, 0.039014, 0.0452588, 0.0553183, 0.0717784, 0.0989963", \
-            "0.0350646, 0.04607, 0.0508679, 0.0576944, 0.0681918, 0.084964, 0.112393", \
-            "0.0495973, 0.0653949, 0.0723415, 0.0811146, 0.0930413, 0.11079, 0.13887", \
-            "0.0734128, 0.0977981, 0.108371, 0.121782, 0.138507, 0.159824, 0.190234" \
+            "0.0207748, 0.0257007, 0.0291884, 0.0349845, 0.0447116, 0.0609329, 0.0879972", \
+            "0.0206745, 0.0266734, 0.0303291, 0.0362457, 0.0460543, 0.0623309, 0.0894336", \
+            "0.0226311, 0.029236, 0.0330236, 0.0390465, 0.0489331, 0.0652637, 0.0924011", \
+            "0.026903, 0.034961, 0.0390152, 0.04526, 0.0553195, 0.0717712, 0.0989915", \
+            "0.0350533, 0.0460682, 0.0508674, 0.0576944, 0.0681918, 0.0849568, 0.112387", \
+            "0.0495815, 0.0653951, 0.0723427, 0.081117, 0.0930449, 0.110787, 0.138869", \
+            "0.0733765, 0.0977909, 0.108366, 0.12178, 0.138505, 0.159816, 0.190228" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00539193, 0.00964431, 0.0129699, 0.018557, 0.0279784, 0.0437288, 0.0700134", \
-            "0.00476615, 0.010603, 0.0141355, 0.0198635, 0.029378, 0.0451881, 0.0715111", \
-            "0.00654465, 0.0129152, 0.0165969, 0.0224436, 0.0320432, 0.0479098, 0.0742689", \
-            "0.0104402, 0.017932, 0.0218818, 0.0279631, 0.0377459, 0.0537418, 0.0801863", \
-            "0.0175016, 0.0276129, 0.0322491, 0.038893, 0.0491158, 0.0654312, 0.0920937", \
-            "0.0294193, 0.0442939, 0.050913, 0.0593808, 0.0709759, 0.0882489, 0.115557", \
-            "0.0487251, 0.0717464, 0.0817717, 0.0945627, 0.110667, 0.131365, 0.160937" \
+            "0.00539033, 0.00964288, 0.0129682, 0.0185552, 0.0279765, 0.0437269, 0.0700117", \
+            "0.00476567, 0.0106041, 0.0141361, 0.0198639, 0.029378, 0.0451881, 0.0715112", \
+            "0.0065387, 0.0129147, 0.0165964, 0.022443, 0.0320424, 0.047909, 0.0742683", \
+            "0.0104258, 0.0179291, 0.0218794, 0.0279611, 0.037744, 0.0537397, 0.0801846", \
+            "0.0174805, 0.0276092, 0.0322467, 0.0388916, 0.0491148, 0.0654303, 0.0920931", \
+            "0.0293971, 0.0442944, 0.050914, 0.0593835, 0.07098, 0.0882538, 0.115563", \
+            "0.0486756, 0.0717347, 0.0817613, 0.0945557, 0.110662, 0.131361, 0.160935" \
           );
         }
       }
@@ -193,9 +193,9 @@ library (flindra_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00597234;
-      rise_capacitance : 0.00607873;
-      fall_capacitance : 0.00586595;
+      capacitance : 0.00598046;
+      rise_capacitance : 0.00609027;
+      fall_capacitance : 0.00587065;
     }
   }
   cell (fl_tspc_div2_x1) {

@@ -33,6 +33,6 @@ module fl_schm_inv_x1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.11583, 0.11611);
+        (A => Y) = (0.11584, 0.11612);
     endspecify
 endmodule

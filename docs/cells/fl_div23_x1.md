@@ -14,7 +14,7 @@ below. Four rows of the slice height, two NWell islands.
 | size | 4.32 x 15.12 um (65.3184 um2), SITE FlindraSlice, SYMMETRY X |
 | pins | Q, MC, CLK, VDD, VSS, VPB, VNB (VPB, VNB: the NWell and the substrate) |
 | views | `fl_div23_x1.lef`, `fl_div23_x1.v`, `flindra_typ_1p20V_25C.lib`, `flindra_slow_1p08V_125C.lib` |
-| figures from | `make views (python -m flindra.views RUN_DIR)` at commit 41fd7a3 + uncommitted changes; prescaler-bench rows: `make compare-lab4 (python -m flindra.compare_prescaler runs/compare_lab4 labs/lab4/compare.yaml)` at commit 41fd7a3 + uncommitted changes |
+| figures from | `make views (python -m flindra.views RUN_DIR)` at commit f4392a7; prescaler-bench rows: `make compare-lab4 (python -m flindra.compare_prescaler runs/compare_lab4 labs/lab4/compare.yaml)` at commit 41fd7a3 + uncommitted changes |
 
 ## Figures per corner (extracted layout)
 

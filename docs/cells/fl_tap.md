@@ -9,5 +9,5 @@ no plot. A column places one in every NWell island (docs/template.md).
 | size | 4.32 x 3.78 um (16.3296 um2), SITE FlindraSlice, SYMMETRY X |
 | pins | VDD, VSS, VPB, VNB (VPB, VNB: the NWell and the substrate) |
 | views | `fl_tap.lef`, `fl_tap.v`, `flindra_typ_1p20V_25C.lib`, `flindra_slow_1p08V_125C.lib` |
-| figures from | `make views (python -m flindra.views RUN_DIR)` at commit 41fd7a3 + uncommitted changes |
+| figures from | `make views (python -m flindra.views RUN_DIR)` at commit f4392a7 |
 

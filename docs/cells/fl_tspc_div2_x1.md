@@ -11,7 +11,7 @@ needs a running clock within the frequency range below. Two rows of the slice he
 | size | 4.32 x 7.56 um (32.6592 um2), SITE FlindraSlice, SYMMETRY X |
 | pins | Q, CLK, VDD, VSS, VPB, VNB (VPB, VNB: the NWell and the substrate) |
 | views | `fl_tspc_div2_x1.lef`, `fl_tspc_div2_x1.v`, `flindra_typ_1p20V_25C.lib`, `flindra_slow_1p08V_125C.lib` |
-| figures from | `make views (python -m flindra.views RUN_DIR)` at commit 41fd7a3 + uncommitted changes; divider-bench rows: `make compare (python -m flindra.compare runs/compare labs/lab3/compare.yaml)` at commit 5b6ae62 + uncommitted changes |
+| figures from | `make views (python -m flindra.views RUN_DIR)` at commit f4392a7; divider-bench rows: `make compare (python -m flindra.compare runs/compare labs/lab3/compare.yaml)` at commit 5b6ae62 + uncommitted changes |
 
 ## Figures per corner (extracted layout)
 
