@@ -41,14 +41,59 @@ def ref_grade_lab3(tmp_path_factory):
     return SimpleNamespace(code=code, lines={line.name: line for line in lines}, run=run)
 
 
-@pytest.fixture(scope="session")
-def views_run(tmp_path_factory):
-    """The views of the central cells regenerated once per session (flindra/views.py: GDS,
-    extraction, LEF, characterisation, Liberty, Verilog, datasheets) into a fresh run folder."""
-    from flindra import views
+def pytest_collection_finish(session):
+    """Whether a test of the session (after -k / -m deselection) uses views_run: views_started
+    starts the views run only then."""
+    session.config.flindra_views_wanted = any("views_run" in getattr(i, "fixturenames", ())
+                                              for i in session.items)
+
+
+@pytest.fixture(scope="session", autouse=True)
+def views_started(request, tmp_path_factory, sim_cache):
+    """The views regeneration (`python -m flindra.views RUN`: GDS, extraction, LEF,
+    characterisation, Liberty, Verilog, datasheets into a fresh run folder), started in a
+    process of its own at the session's first test when a collected test uses views_run, so that
+    it runs beside the tests before the first that needs it: those run one kit tool or one
+    ngspice at a time for long stretches, which leaves cores idle (on 2 cores, 720 of the first
+    2532 core-seconds of a clean-clone run at a73405a). It shares the session's FLINDRA_SIM_CACHE.
+    When the session ends before it does, its process group is killed."""
+    if not getattr(request.config, "flindra_views_wanted", False):
+        yield None
+        return
+    import signal
     run = tmp_path_factory.mktemp("views")
-    summary = views.build(run)
-    return SimpleNamespace(run=run, summary=summary)
+    log = tmp_path_factory.getbasetemp() / "views_run.log"
+    with open(log, "w") as out:
+        proc = subprocess.Popen([sys.executable, "-m", "flindra.views", str(run)], cwd=REPO,
+                                stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT,
+                                start_new_session=True)
+    yield SimpleNamespace(run=run, proc=proc, log=log)
+    if proc.poll() is None:
+        os.killpg(proc.pid, signal.SIGKILL)
+        proc.wait()
+
+
+@pytest.fixture(scope="session")
+def views_run(views_started):
+    """The views of the central cells regenerated once per session (views_started): waits for
+    the run and fails, with the run's last lines, unless it ended with exit 0 and its summary."""
+    assert views_started is not None, "views_run requested but not collected (views_started)"
+    return views_result(views_started.proc.wait(), views_started.run, views_started.log)
+
+
+def views_result(code: int, run: Path, log: Path) -> SimpleNamespace:
+    """The views run's folder and summary (its views.json); pytest.fail with the log's last
+    lines on a non-zero exit or without a readable summary."""
+    import json
+    tail = "\n".join(Path(log).read_text().splitlines()[-15:]) if Path(log).is_file() else ""
+    if code != 0:
+        pytest.fail(f"python -m flindra.views exited {code}:\n{tail}", pytrace=False)
+    try:
+        summary = json.loads((Path(run) / "views.json").read_text())
+    except (OSError, ValueError) as exc:
+        pytest.fail(f"python -m flindra.views left no readable views.json ({exc}):\n{tail}",
+                    pytrace=False)
+    return SimpleNamespace(run=Path(run), summary=summary)
 
 
 @pytest.fixture(scope="session")

@@ -163,3 +163,21 @@ def test_datasheet_wave_of_a_run_that_does_not_divide_is_an_error(tmp_path, monk
     monkeypatch.setattr(mod, "run", lambda *a, **k: dict(fake))
     with pytest.raises(CheckError, match="does not divide"):
         fn(tmp_path / "nokit.spice", "fl_cell", "tt", 5e9, tmp_path)
+
+
+@pytest.mark.parametrize("case", ["exit", "no_summary", "garbled_summary"])
+def test_a_views_run_that_failed_fails_the_tests_that_need_it(tmp_path, case):
+    """tests/conftest.py views_result: a non-zero exit, a run without views.json or with a
+    garbled one fails (never an empty pass); exit 0 with its summary gives the summary."""
+    from conftest import views_result
+    log = tmp_path / "views_run.log"
+    log.write_text("ERROR: planted\n")
+    (tmp_path / "views.json").write_text('{"commit": "abc1234"}')
+    assert views_result(0, tmp_path, log).summary == {"commit": "abc1234"}
+    code = 2 if case == "exit" else 0
+    if case == "no_summary":
+        (tmp_path / "views.json").unlink()
+    elif case == "garbled_summary":
+        (tmp_path / "views.json").write_text('{"commit": ')
+    with pytest.raises(pytest.fail.Exception, match="flindra.views"):
+        views_result(code, tmp_path, log)
