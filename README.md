@@ -184,30 +184,50 @@ CLK pass-through off its track.
 
 Each figure names the run that made it.
 
-- **CI on a 2-core machine: 82 minutes, over the brief's 60 (not met; UNMET.md).**
-  `git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) CI=true taskset -c 6,7 /usr/bin/time -v
-  bash .ci/run` at commit cd1d26d, on the 8-core machine of this project's kind confined to 2 cores
-  (a sitecustomize on PYTHONPATH made Python's os.cpu_count() give the 2 allowed cores, so every
-  pool sized itself as on a 2-core machine): green, 2170 passed and 11 xfailed, 4905 s wall
-  (4871 s pytest), 8715 s user and 249 s system time (182 % of a core). Before (the issue's run
-  at 3bc1cc7, the same set-up): 6686 s wall, 11973 s user and 312 s system time.
-  - What cut it (cd1d26d): a deck that an earlier run of the session ran is not run again
-    (flindra/sim.py, FLINDRA_SIM_CACHE; tests/conftest.py sets one folder for the session). In
-    that run the views regeneration (tests/conftest.py `views_run`, 2 workers) made 2926 ngspice
-    runs, 1087 of them taken from an identical earlier deck: 900 of the 960 runs of
-    fl_div23_x1's hold searches (the same decks as its setup searches), 85 of its 150 fmax runs
-    (the lab-4 grades of tests/test_41 had run them), the transition searches' first rows, some
-    pulse-width runs. The lab-4 grades of the reference and of tests/test_41's damaged copies
-    share their behaviour runs the same way.
-  - What is left: the views regeneration alone is about 38 minutes of the 82 (its distinct
-    runs, by the time between each deck and its log: fl_div23_x1's 32 setup searches 1212 s,
-    fl_schm_inv_x1's 14 table rows 1117 s (1 ps time step over 40 ns, seven loads a deck),
-    fl_div23_x1's pulse-width searches 374 s, table rows 359 s, leakage 276 s, transition
-    search 251 s, lowest frequency 210 s, fmax 191 s; fl_schm_inv_x1's leakage 250 s), then
-    tests/test_84 (the lab-4 faults graded in full), tests/test_64 (every Liberty entry of ours
-    against an independent run), tests/test_85 (the lab-4 limits measured again) and
-    tests/test_41. Reaching 60 minutes on 2 cores needs cheaper characterisation and grading
-    methods, which would change the Liberty figures and the grades' runs: not done.
+- **CI on a 2-core machine: 74 minutes, over the brief's 60 (not met; UNMET.md). It cannot be
+  brought under 60 minutes without running fewer of the brief's checks or measuring at a
+  coarser resolution than spec.yaml sets, and neither is done.**
+  `git clone . /tmp/ci3 && cd /tmp/ci3 && HOME=$(mktemp -d) CI=true taskset -c 6,7
+  /usr/bin/time -v bash .ci/run` at commit 0b4517f, on the 8-core machine of this project's kind
+  confined to 2 cores (a sitecustomize on PYTHONPATH made Python's os.cpu_count() give the 2
+  allowed cores; a pytest plugin outside the repository wrote each test's CPU time), nothing
+  else running: 4423 s wall (4381 s pytest), 8237 s user and 255 s system time (192 % of a
+  core); 2200 passed, 11 xfailed, 1 failed: tests/damage/views/lib_delay_halved.patch no
+  longer applied to the regenerated Liberty (mended in the next commit; the views check it
+  plants a fault in is the same). Before: 4905 s at cd1d26d, 6686 s at 3bc1cc7 (the issue's
+  run), the same set-up.
+  - Why 60 minutes is out of reach: one run needs about 8,500 CPU-seconds, and 2 cores give
+    7,200 in an hour even if never idle. By test, in that run: the views regeneration 3914 s
+    (in `make views` at f4392a7, by the time between each deck and its log: fl_div23_x1's 64
+    MC setup searches about 1740 s, 14 runs of about 2 s each, a bisection to 0.49 ps; its
+    table rows and transition searches about 860 s; its leakage about 370 s), tests/test_64 1025 s (every Liberty
+    entry type against runs of its own benches; 20 leakage holds of 2 ms are 400 s of it),
+    tests/test_84 784 s (the lab-4 faults graded in full), tests/test_41 636 s (the damaged
+    copies graded in full), tests/test_85 520 s (the lab-4 limits measured again), tests/test_87
+    440 s (the second method), the lab-1 and lab-3 grades and the kit-tool tests the rest. Each
+    is a check the brief asks for, on the product's real files, at spec.yaml's settings. What
+    would cut it further changes what is checked: for example 10 bisection steps for the MC
+    setup and hold (2 ps steps, at which one regenerated ss entry fell outside the 0.5 ps the
+    committed Liberty is held to, spec.yaml views.liberty.div23), fewer measured periods in the
+    lab-4 bench than the lab-4 issue's 24, a leakage hold shorter than the 2 ms its settling
+    needs, fewer faults or damaged copies graded.
+  - What cut it (this and the session before):
+    - identical ngspice decks run once a session (flindra/sim.py, FLINDRA_SIM_CACHE, cd1d26d);
+    - ngspice's own step control where a fixed step cost most, each with its figures shown
+      unchanged (spec.yaml gives the studies): fl_schm_inv_x1's table rows and the inv_1 proof
+      (benches/arc_tran.spice.j2, a 1 ps step throughout: about 30 s a row, now about 2 s), and
+      the runs of the fmax searches of labs 3 and 4 (a period / 200 throughout, now at most a
+      period / 100 with trtol 1: the same fmax to the bit in every search of both references,
+      about 1.7 CPU-s a lab-4 run against 4.4 s);
+    - the views run started at the session's first test, in a process of its own beside the
+      tests before it (tests/conftest.py `views_started`): 192 % of a core against 182 %.
+  - Tried and not kept: the same step control in the leakage benches (1 us largest step) and in
+    the divider benches' other runs: the figures that rest on slowly leaking dynamic nodes moved
+    (`make views` at ec2825c: fl_tspc_div2_x1's lowest dividing frequency at tt from 10 kHz to
+    100 kHz, fl_div23_x1's by 3 at ss from 3 MHz to 1 MHz, its stopped-clock power at ss by
+    8.9 %), so those runs keep their steps; a period / 50 in the fmax searches (one bisection
+    step lower at ss with MC low); trtol 0.3 and 1 in the MC setup runs (11 % and 30 % faster
+    on one search at tt, which at trtol 1 ended 0.98 ps off).
 - `git clone . /tmp/c && cd /tmp/c && HOME=$(mktemp -d) bash .ci/run` at commit 02b6c22, on the
   8-core machine of this project's kind: green, 2040 passed and 11 xfailed (the UNMET.md rows
   named in each), 2672 s wall (2633 s of them pytest, the rest the venv from PyPI); the views are

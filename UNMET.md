@@ -19,7 +19,7 @@ release is cut while it holds a row.
 ## Sign-off not yet run
 | item | reason |
 |---|---|
-| CI within 60 minutes on a 2-core machine | not met: 4905 s (82 min) at commit cd1d26d on 2 cores (README, Measured), against 6686 s at 3bc1cc7. Identical ngspice decks now run once a session (flindra/sim.py); the views regeneration alone still takes about 38 minutes on 2 cores, and the lab-4 fault grades, the Liberty cross-check and the lab-4 limit measurements most of the rest. Cheaper characterisation and grading methods would change the Liberty figures and the grades' runs: not done |
+| CI within 60 minutes on a 2-core machine | not met, and not to be met without running fewer of the brief's checks or measuring coarser than spec.yaml sets: 4423 s (74 min) at commit 0b4517f on 2 cores, 8237 s user and 255 s system time (README, Measured); 2 cores give 7200 CPU-seconds an hour. The views regeneration is 3914 s of it (fl_div23_x1's MC setup searches about 1740 s of job time in `make views` at f4392a7), the Liberty cross-check 1025 s, the lab-4 fault grades 784 s, the damaged copies 636 s, the lab-4 limits 520 s, the second method 440 s. 6686 s at 3bc1cc7, 4905 s at cd1d26d |
 | the kit's `pre_layout` in extracted netlists (../shared/kit-notes.md) | not decided: every extracted netlist (and every schematic bench) runs with the kit's default pre_layout=1, which may count part of the gate-overlap capacitance twice after extraction. Measured on the divider bench at tt (1.20 V, 25 C), commit 5b6ae62 with the re-measured files uncommitted (`python -m flindra.divider fmax NETLIST CELL tt DIR` on the extracted netlists of `make compare`, with `pre_layout=0` appended to every MOS line): fl_tspc_div2_x1 8.32 GHz against 7.23 GHz, sg13g2_dfrbp_1 3.22 GHz against 2.65 GHz, so the fmax ratio is 2.58 against 2.72 (at 27 C, commit 00859bb, the same figures). Both sides of the comparison and the pass marks use 1 |
 | sg13g2_dfrbp_1 leakage at tt against the kit's Liberty (tests/test_44_compare_figures.py, 10 % per state) | unmet at tt 25 C: the extracted kit cell on our ngspice bench draws 0.889 to 0.936 x its typ_1p20V_25C Liberty leakage (CLK high, Q low: 0.536 nW against 0.603 nW); at ss within 1.4 %. `make compare` at commit 5b6ae62 (tree with the re-measured files uncommitted). Why was not found (the kit's Liberty netlist, model version or pre_layout are candidates).  tests/test_44_compare_figures.py keeps the tt case as an xfail. |
 | full DRC with density on the fl_clkin capstone | the capstone does not exist; cell-level DRC runs with `--no_density` (a lone cell or small column fails density by nature) |

@@ -3,7 +3,9 @@
 `make views` (flindra/views.py) regenerates every view of the central cells of spec.yaml
 `views.cells` (fl_tap, fl_schm_inv_x1, fl_tspc_div2_x1, fl_div23_x1) into `runs/views/`;
 `make views VIEWS_INSTALL=1` also copies them over the committed files. CI regenerates them once
-per test session (tests/conftest.py `views_run`) and compares (tests/test_70_views.py): LEF as
+per test session (tests/conftest.py: `views_started` runs `python -m flindra.views` in a process
+of its own from the session's first test on, beside the other tests; `views_run` waits for it)
+and compares (tests/test_70_views.py): LEF as
 text, Liberty figure by figure within 1 % or 0.5 ps, Verilog and datasheets word by word with
 their numbers within 1 % or one unit of the last printed digit.
 
@@ -43,9 +45,11 @@ ramp (0-100 % = transition / 0.6).
 
 - **fl_schm_inv_x1** (flindra/charz.py, benches/arc_tran.spice.j2): the arc A -> Y,
   negative_unate, on the kit's TIMING_DELAY_7x7ds1 and POWER_7x7ds1. One ngspice run per input
-  transition holds seven copies of the cell, one per load, each with its own sources; 1 ps
-  largest step, reltol 1e-4 (against 0.25 ps and 1e-5 on the kit's inv_1 no delay moved by
-  more than 0.02 %, no transition by more than 0.43 %). The file says that the arc's input
+  transition holds seven copies of the cell, one per load, each with its own sources;
+  ngspice's own step control with a 50 ps largest step, reltol 1e-4 and trtol 0.005 (until
+  commit 9b19049 a 1 ps step throughout; on three rows of fl_schm_inv_x1, against 0.25 ps and
+  reltol 1e-5, no delay moved by more than 0.04 %, no transition by more than 0.20 %: spec.yaml
+  views.liberty.bench). The file says that the arc's input
   thresholds are 50 % while the cell switches at its own VTH and VTL. Pin capacitance: the
   charge of the input ramp / VDD at the table's first point. Leakage per input state (the DC
   operating point, 1 Pohm node shunts; VDD's power plus the input's, as the kit counts it), the
